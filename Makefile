@@ -1,0 +1,66 @@
+# Eggbit build and sign-off
+
+SHELL      := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+CELLS      := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
+NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+JOBS       ?= $(shell nproc)
+
+.PHONY: all netlist rtl macro trim test pytest signoff pending clean
+
+all: netlist rtl
+
+# NETLISTS
+# xschem can exit 0 after writing a broken netlist, so each one is checked for
+# its .subckt line and at least one device before it counts as built.
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@rm -f $@
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< > build/netlist/$*.xschem.txt 2>&1 \
+	  || { echo "xschem failed on $<"; cat build/netlist/$*.xschem.txt; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $< has no .subckt $*"; rm -f $@; exit 1; }
+	@grep -qi '^x\?m\|^x.*sky130_fd_pr__\|^x.*eggbit_' $@ || { echo "netlist of $< holds no device"; rm -f $@; exit 1; }
+
+# LOGIC
+# One tester source serves four decks; a define picks its sequence.
+TESTERS := $(foreach bench,macro trim power access,build/rtl/eggbit_$(bench)_tb.vvp)
+rtl: $(TESTERS)
+
+build/rtl/eggbit_macro_tb.vvp: DEFINES :=
+build/rtl/eggbit_trim_tb.vvp: DEFINES := -DTRIM_BENCH
+build/rtl/eggbit_power_tb.vvp: DEFINES := -DPOWER_BENCH
+build/rtl/eggbit_access_tb.vvp: DEFINES := -DACCESS_BENCH
+$(TESTERS): rtl/eggbit_trim.sv tb/eggbit_tester.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 $(DEFINES) -o $@ $^
+
+# SIGN-OFF
+macro: netlist rtl
+	signoff sim signoff/eggbit.toml macro --corner tt
+
+trim: netlist rtl
+	signoff sim signoff/eggbit.toml trim --corner tt
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlist rtl
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) | tee build/signoff-$$(basename $$config .toml).txt; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' \
+	    || { echo "sign-off of $$config did not pass"; exit 1; }; \
+	done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: netlist rtl pytest signoff pending
+
+clean:
+	rm -rf build
