@@ -18,6 +18,10 @@ all: netlist rtl
 # its .subckt line and at least one device before it counts as built.
 netlist: $(NETLISTS)
 
+# The reference places the gate cells through their symbols, and its netlist
+# carries copies of them.
+build/netlist/eggbit_reference.spice: $(wildcard cells/*.sym) cells/eggbit_inv.sch cells/eggbit_nand2.sch cells/eggbit_nor3.sch
+
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	@rm -f $@
@@ -27,14 +31,15 @@ build/netlist/%.spice: cells/%.sch
 	@grep -qi '^x\?m\|^x.*sky130_fd_pr__\|^x.*eggbit_' $@ || { echo "netlist of $< holds no device"; rm -f $@; exit 1; }
 
 # LOGIC
-# One tester source serves four decks; a define picks its sequence.
-TESTERS := $(foreach bench,macro trim power access,build/rtl/eggbit_$(bench)_tb.vvp)
+# One tester source serves every deck; a define picks its sequence.
+TESTERS := $(foreach bench,macro trim power access slice,build/rtl/eggbit_$(bench)_tb.vvp)
 rtl: $(TESTERS)
 
 build/rtl/eggbit_macro_tb.vvp: DEFINES :=
 build/rtl/eggbit_trim_tb.vvp: DEFINES := -DTRIM_BENCH
 build/rtl/eggbit_power_tb.vvp: DEFINES := -DPOWER_BENCH
 build/rtl/eggbit_access_tb.vvp: DEFINES := -DACCESS_BENCH
+build/rtl/eggbit_slice_tb.vvp: DEFINES := -DTRIM_BENCH -DSLICE_BENCH
 $(TESTERS): rtl/eggbit_trim.sv tb/eggbit_tester.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 $(DEFINES) -o $@ $^

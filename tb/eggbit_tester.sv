@@ -1,4 +1,4 @@
-// Macro tester for ngspice co-simulation; TRIM_BENCH, POWER_BENCH and ACCESS_BENCH pick other sequences.
+// Macro tester for ngspice co-simulation; defines pick the bench's sequence and the one-column slice.
 `timescale 1ns / 1ps
 
 module eggbit_tester (
@@ -18,7 +18,11 @@ module eggbit_tester (
   logic [15:0] q;
   logic [3:0]  a_bus, trim_bus;
   logic [15:0] d_bus;
+`ifdef SLICE_BENCH
+  assign q = {16{q0}};  // one column stands for every bit
+`else
   assign q = {q15, q14, q13, q12, q11, q10, q9, q8, q7, q6, q5, q4, q3, q2, q1, q0};
+`endif
   assign {a3, a2, a1, a0} = a_bus;
   assign {d15, d14, d13, d12, d11, d10, d9, d8, d7, d6, d5, d4, d3, d2, d1, d0} = d_bus;
   assign {trim3, trim2, trim1, trim0} = trim_bus;

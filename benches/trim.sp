@@ -1,0 +1,35 @@
+Eggbit trim: search on the whole macro, then the reference against the bitline midpoint
+.include ../spice/eggbit_control.sp
+.include ../spice/eggbit_decoder.sp
+.include ../spice/eggbit_column.sp
+.include ../spice/eggbit_macro.sp
+.include macro_pins.sp
+.model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/eggbit_trim_tb.vvp"]
+
+.options method=gear
+.control
+tran 100p 2.2u
+meas tran t_period trig v(clk) val=0.5 rise=10 targ v(clk) val=0.5 rise=11
+let f_clock_mhz = 1e-6 / t_period
+print f_clock_mhz
+
+* After the search the tester reads row 0 (zeros) and row 15 (ones) at the
+* chosen code, then again at the design-centre code. The four SAE edges
+* after the probe rises are those reads; column 0 is measured.
+let half = v(vdd)[0] / 2
+meas tran t_probe when v(probe)=$&half rise=1
+meas tran rbl_zero find v(xmacro.xcolumn0.rbl) when v(xmacro.sae)=$&half rise=1 td=$&t_probe
+meas tran rbl_one find v(xmacro.xcolumn0.rbl) when v(xmacro.sae)=$&half rise=2 td=$&t_probe
+meas tran vref_zero find v(xmacro.vref) when v(xmacro.sae)=$&half rise=1 td=$&t_probe
+meas tran vref_one find v(xmacro.vref) when v(xmacro.sae)=$&half rise=2 td=$&t_probe
+meas tran rbl_zero_centre find v(xmacro.xcolumn0.rbl) when v(xmacro.sae)=$&half rise=3 td=$&t_probe
+meas tran rbl_one_centre find v(xmacro.xcolumn0.rbl) when v(xmacro.sae)=$&half rise=4 td=$&t_probe
+meas tran vref_zero_centre find v(xmacro.vref) when v(xmacro.sae)=$&half rise=3 td=$&t_probe
+meas tran vref_one_centre find v(xmacro.vref) when v(xmacro.sae)=$&half rise=4 td=$&t_probe
+
+let swing_mv = 1000 * (rbl_zero - rbl_one)
+let ref_error_mv = 1000 * abs((vref_zero + vref_one) / 2 - (rbl_zero + rbl_one) / 2)
+let untrimmed_error_mv = 1000 * abs((vref_zero_centre + vref_one_centre) / 2 - (rbl_zero_centre + rbl_one_centre) / 2)
+print swing_mv ref_error_mv untrimmed_error_mv
+.endc
+.end
