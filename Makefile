@@ -7,9 +7,11 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
-JOBS       ?= $(shell nproc)
+# Each whole-macro ngspice run holds about 3 GB (seen in the tt runs of macro,
+# access and trim), so six at once fit in 24 GiB; with eight, runs were killed.
+JOBS       ?= 6
 
-.PHONY: all netlist rtl macro trim test pytest signoff pending clean
+.PHONY: all netlist rtl macro trim mc test pytest signoff pending clean
 
 all: netlist rtl
 
@@ -50,6 +52,17 @@ macro: netlist rtl
 
 trim: netlist rtl
 	signoff sim signoff/eggbit.toml trim --corner tt
+
+# SWEEPS
+# Fixed-seed mismatch samples of one column: the margin bench's 120 runs
+# (40 at ss_cold for each of 0 and 85 C, 40 at tt and 1.2 V for the stretch
+# rows) run here, outside CI; each run's figures stay under build/sweeps/.
+mc: netlist rtl
+	@mkdir -p build/sweeps
+	signoff sim signoff/sweeps/eggbit_margin.toml margin --corner ss_cold -j $(JOBS) --out build/sweeps/margin_ss_cold \
+	  | tee build/sweeps/margin_ss_cold.txt
+	signoff sim signoff/sweeps/eggbit_margin.toml margin --corner tt -j $(JOBS) --out build/sweeps/margin_tt \
+	  | tee build/sweeps/margin_tt.txt
 
 pytest:
 	python3 -m pytest -q tests

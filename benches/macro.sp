@@ -11,5 +11,6 @@ Eggbit macro: trim search, checkerboard, standby and inverse pass at 25 MHz
 .meas tran f_clock_mhz param='1e-6/t_period'
 
 .options method=gear
-.tran 100p 5u
+* The maximum step of 1 ns leaves the step to the truncation-error control.
+.tran 100p 5u 0 1n
 .end

@@ -41,6 +41,9 @@ Xslice clk ce we a0 a1 a2 a3 d0 trim0 trim1 trim2 trim3 q0 vdd 0 eggbit_slice
 Cq0 q0 0 20f
 Aq [q0] [q0_d] to_logic
 @IC@
+* The tester prints the code; batch mode needs one measure to run the transient.
+.meas tran t_period trig v(clk) val={vdd/2} rise=10 targ v(clk) val={vdd/2} rise=11
 .options method=gear
-.tran 100p 2.2u
+* The maximum step of 1 ns leaves the step to the truncation-error control.
+.tran 100p 2.2u 0 1n
 .end

@@ -7,8 +7,12 @@ Eggbit supply power: alternating checkerboard writes and reads at 25 MHz
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/eggbit_power_tb.vvp"]
 
 .options method=gear
+* Only what the measures read is kept, so that a run holds about 3 GB
+* however long it is; a .control deck otherwise stores every node at every step.
+.save v(clk) v(probe) v(vdd) i(vdd)
 .control
-tran 100p 1.6u
+* The maximum step of 1 ns leaves the step to the truncation-error control.
+tran 100p 1.6u 0 1n
 meas tran t_period trig v(clk) val=0.5 rise=10 targ v(clk) val=0.5 rise=11
 let f_clock_mhz = 1e-6 / t_period
 print f_clock_mhz

@@ -21,28 +21,23 @@ Rtrim3 trim3_drive trim3 1k
 Xdut trim0 trim1 trim2 trim3 en vref vdd 0 eggbit_reference
 
 * VREF LOAD
-* First stages of 16 comparators in reset: tail off, drains at VDD, the other input on a precharged RBL.
-.subckt comparator_input inp vdd vss
-Xinp vdd inp tail vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-Xinn vdd vdd tail vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-Xtail tail vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='W*0.29' as='W*0.29' pd='2*(W+0.29)' ps='2*(W+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
-.ends
-Xload0 vref vdd_load 0 comparator_input
-Xload1 vref vdd_load 0 comparator_input
-Xload2 vref vdd_load 0 comparator_input
-Xload3 vref vdd_load 0 comparator_input
-Xload4 vref vdd_load 0 comparator_input
-Xload5 vref vdd_load 0 comparator_input
-Xload6 vref vdd_load 0 comparator_input
-Xload7 vref vdd_load 0 comparator_input
-Xload8 vref vdd_load 0 comparator_input
-Xload9 vref vdd_load 0 comparator_input
-Xload10 vref vdd_load 0 comparator_input
-Xload11 vref vdd_load 0 comparator_input
-Xload12 vref vdd_load 0 comparator_input
-Xload13 vref vdd_load 0 comparator_input
-Xload14 vref vdd_load 0 comparator_input
-Xload15 vref vdd_load 0 comparator_input
+* 16 comparators in reset, SAE low, the other input on a precharged RBL.
+Xload0 vref vdd_load 0 load_p0 load_n0 vdd_load 0 eggbit_sense
+Xload1 vref vdd_load 0 load_p1 load_n1 vdd_load 0 eggbit_sense
+Xload2 vref vdd_load 0 load_p2 load_n2 vdd_load 0 eggbit_sense
+Xload3 vref vdd_load 0 load_p3 load_n3 vdd_load 0 eggbit_sense
+Xload4 vref vdd_load 0 load_p4 load_n4 vdd_load 0 eggbit_sense
+Xload5 vref vdd_load 0 load_p5 load_n5 vdd_load 0 eggbit_sense
+Xload6 vref vdd_load 0 load_p6 load_n6 vdd_load 0 eggbit_sense
+Xload7 vref vdd_load 0 load_p7 load_n7 vdd_load 0 eggbit_sense
+Xload8 vref vdd_load 0 load_p8 load_n8 vdd_load 0 eggbit_sense
+Xload9 vref vdd_load 0 load_p9 load_n9 vdd_load 0 eggbit_sense
+Xload10 vref vdd_load 0 load_p10 load_n10 vdd_load 0 eggbit_sense
+Xload11 vref vdd_load 0 load_p11 load_n11 vdd_load 0 eggbit_sense
+Xload12 vref vdd_load 0 load_p12 load_n12 vdd_load 0 eggbit_sense
+Xload13 vref vdd_load 0 load_p13 load_n13 vdd_load 0 eggbit_sense
+Xload14 vref vdd_load 0 load_p14 load_n14 vdd_load 0 eggbit_sense
+Xload15 vref vdd_load 0 load_p15 load_n15 vdd_load 0 eggbit_sense
 * VREF route across 16 columns, about 100 um of metal 2
 Cwire vref 0 20f
 

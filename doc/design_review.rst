@@ -69,9 +69,13 @@ in ``signoff/pending``.
        minutes, not one, and 120 sample runs came to about 70 minutes on
        8 cores.
      - medium
-     - Cells are set by ``.ic`` instead of written in the margin bench, VREF is
-       loaded by comparator first stages only, and every bench is timed.
-     - CPU time of each bench, recorded in ``doc/cpu_time.md``.
+     - Cells are set by ``.ic`` instead of written in the margin bench, and the
+       nominal search runs once for each corner and condition and is reused by
+       every sample. The first timed runs were still far over: a sample takes
+       several minutes and the whole macro deck about an hour a corner, so the
+       margin bench runs outside CI (``make mc``) and every bench is timed.
+     - CPU time of each bench, recorded in ``doc/cpu_time.md``; row read_margin
+       pending.
    * - The macro bench passes with an address decoder that reaches only half the
        rows. With A[3] wired to A[2], rows 0 and 8 alias, and both the
        checkerboard and a pass that reads each row right after writing it give
@@ -80,4 +84,6 @@ in ``signoff/pending``.
      - In the inverse pass each row's old checkerboard word is read before its
        inverse is written, and the inverse is read back after. An aliased row
        then returns the inverse written to its twin.
-     - ``macro`` bench (rows function_tt and function), 48 checked reads.
+     - ``macro`` bench (rows function_tt and function), 48 checked reads; the
+       tester against a behavioural memory with that alias
+       (``tests/test_tester.py``) counts 128 wrong bits.

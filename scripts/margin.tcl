@@ -5,6 +5,7 @@
 # that code, and its comparator's threshold is found by forcing the bitline.
 
 set root [pwd]
+package require md5
 source [file join $root scripts read_margin.tcl]
 
 proc need {name} {
@@ -65,9 +66,57 @@ for {set row 0} {$row < 16} {incr row} {
     append zeros ".ic [cell_node $row q]=0 [cell_node $row qb]={vdd}\n"
 }
 cd $folder
-set output [simulate margin_search.sp [template margin_search.sp [list @IC@ $zeros]]]
-if {![regexp -line {^trim_code = (\d+)$} $output -> code] || $code > 15} {
-    fail "the search printed no code; see margin_search.log"
+# One thread for each ngspice run; CI runs one sample a core.
+set channel [open .spiceinit w]
+puts $channel "set num_threads=1"
+# as in the configuration: the truncation-error tolerance that ngspice drops
+# to 1 when a deck holds XSPICE devices goes back to its default of 7
+puts $channel "set xtrtol=7"
+close $channel
+# The search runs with mismatch switched off, so every sample at one corner and
+# condition finds the same code. The code is kept under a digest of all that
+# the search reads (its deck, the header less its sample line and seed, the
+# cell netlists, the spice levels and the tester), and later samples reuse it.
+set search_deck [template margin_search.sp [list @IC@ $zeros]]
+set key $search_deck
+foreach file [list header.spice cells.spice] {
+    set channel [open $file r]
+    foreach line [split [read $channel] "\n"] {
+        if {![regexp {^\* |^\.option seed=} $line]} {
+            append key $line "\n"
+        }
+    }
+    close $channel
+}
+foreach file [concat [lsort [glob [file join $root spice *.sp]]] [list [file join $root benches margin_slice.sp] $tester]] {
+    set channel [open $file r]
+    fconfigure $channel -translation binary
+    append key [read $channel]
+    close $channel
+}
+set cache [file join $root build margin_search [md5::md5 -hex $key].code]
+if {[file exists $cache]} {
+    set channel [open $cache r]
+    set code [string trim [read $channel]]
+    close $channel
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        fail "$cache holds no code"
+    }
+    puts "search_reused = 1"
+} else {
+    set output [simulate margin_search.sp $search_deck]
+    if {![regexp -line {^trim_code = (\d+)$} $output -> code] || $code > 15} {
+        fail "the search printed no code; see margin_search.log"
+    }
+    # written whole under another name first, so that a parallel sample never
+    # reads half a file
+    file mkdir [file dirname $cache]
+    set partial $cache.[pid]
+    set channel [open $partial w]
+    puts $channel $code
+    close $channel
+    file rename -force $partial $cache
+    puts "search_reused = 0"
 }
 puts "trim_code = $code"
 
@@ -75,8 +124,8 @@ puts "trim_code = $code"
 # Pattern 0 stores 0 in even rows and 1 in odd rows, pattern 1 the complement.
 set pattern {}
 for {set row 0} {$row < 16} {incr row} {
-    set one [expr {$row % 2 ? "pattern" : "(1-pattern)"}]
-    set zero [expr {$row % 2 ? "(1-pattern)" : "pattern"}]
+    set one [expr {$row % 2 ? "(1-pattern)" : "pattern"}]
+    set zero [expr {$row % 2 ? "pattern" : "(1-pattern)"}]
     append pattern ".ic [cell_node $row q]={vdd*$one} [cell_node $row qb]={vdd*$zero}\n"
 }
 set trim {}
@@ -91,7 +140,7 @@ foreach value {0 1} {
     if {$value} {
         append control "alterparam pattern=1\nreset\n"
     }
-    append control "tran 50p 680n\n"
+    append control "tran 50p 680n 0 1n\n"
     for {set read 1} {$read <= 16} {incr read} {
         set row [expr {$read - 1}]
         set stored [expr {($row + $value) % 2}]
@@ -100,23 +149,30 @@ foreach value {0 1} {
         append control "meas tran vref_$value\_$read find v(xslice.vref) when v(xslice.sae)=$half rise=$read\n"
         append control "meas tran q_$value\_$read find v(q0) at=$sample\n"
         append control "echo \"read $value $row $stored \$&rbl_$value\_$read \$&vref_$value\_$read \$&q_$value\_$read\"\n"
-        lappend vrefs "vref_$value\_$read"
+        # each pattern runs in its own plot, tran1 and tran2
+        lappend vrefs "tran[expr {$value + 1}].vref_$value\_$read"
     }
 }
 
 # Each offset run is one read of row 0, which holds 0 under pattern 0, with
 # the bitline forced; a Q of 1 means the forced level lies below the threshold.
-append control "alterparam pattern=0 rforce=20k\nreset\n"
+# Every tran makes a new plot, so the search keeps its own vectors in the
+# const plot and carries each run's figures across in control variables.
+# Seven halvings of the 120 mV window leave the threshold within 0.5 mV.
+append control "alterparam pattern=0\nalterparam rforce=20k\nreset\n"
+append control "setplot const\n"
 append control "let centre = ([join $vrefs +]) / [llength $vrefs]\n"
-append control "let low = centre - 0.06\nlet high = centre + 0.06\nlet step = 0\n"
-append control "while step < 10\n"
-append control "  let level = (low + high) / 2\n  alter vforce dc = \$&level\n  tran 50p 45n\n"
+append control "let low = centre - 0.06\nlet high = centre + 0.06\nlet level = centre\nlet step = 0\n"
+append control "while step < 7\n"
+append control "  let level = (low + high) / 2\n  alter vforce dc = \$&level\n  tran 50p 45n 0 1n\n"
 append control "  meas tran q_offset find v(q0) at=38n\n"
-append control "  if q_offset > $half\n    let low = level\n  else\n    let high = level\n  end\n"
+append control "  meas tran vref_run find v(xslice.vref) when v(xslice.sae)=$half rise=1\n"
+append control "  set q_run = \"\$&q_offset\"\n  set vref_offset = \"\$&vref_run\"\n"
+append control "  setplot const\n  let q_level = \$q_run\n"
+append control "  if q_level > $half\n    let low = level\n  else\n    let high = level\n  end\n"
 append control "  let step = step + 1\nend\n"
-append control "meas tran vref_offset find v(xslice.vref) when v(xslice.sae)=$half rise=1\n"
 append control "let threshold = (low + high) / 2\n"
-append control "echo \"offset \$&threshold \$&vref_offset\"\n"
+append control "echo \"offset \$&threshold \$vref_offset\"\n"
 append control ".endc"
 
 set output [simulate margin_sample.sp [template margin_sample.sp [list @IC@ $pattern @TRIM@ $trim @CONTROL@ $control]]]

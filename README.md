@@ -1,0 +1,65 @@
+# Eggbit
+
+Eggbit is a 256-bit SRAM hard macro for SKY130, organised as 16 words of 16 bits, built from 8T cells. It is the packet and coefficient buffer of a low-power radio and runs from one supply between 1.35 V and 1.95 V, 0 C to 85 C. Each row is one word, so no cell is ever half-selected. A read discharges one single-ended read bitline (RBL) per bit, and a clocked double-tail comparator in every column resolves it against one reference (VREF) taken from a trimmed res_high_po string. A trim search in SystemVerilog finds the reference code in test mode, and the tester programs it back into the TRIM pins.
+
+```
+            CLK CE WE A[3:0]           D[15:0]          TRIM[3:0]
+               |    |                    |                  |
+   +-----------v----v--+       +---------v--------+   +-----v---------------+
+   | control           |       | write drivers x16|   | reference string    |
+   | input registers   |       | (cross-coupled)  |   | 4-to-16 TG select   |
+   | clock gate, SAE   |       +---------+--------+   | VREF decoupling     |
+   +---+-----------+---+                 | WBL/WBLB   +-----+---------------+
+       |           |                     |                  | VREF
+   +---v-------+   |   +-----------------v------------------v--+
+   | row       |   |   | 16 columns, each: 16 bitcells (8T),   |
+   | decoder   +---+-->| RBL precharge, double-tail comparator,|
+   | NAND-NOR  | RWL   | SR latch and Q driver                 |
+   | + drivers | WWL   +------------------+--------------------+
+   +-----------+                          | Q[15:0]
+```
+
+## Results
+
+Every figure below comes from the schematic (xschem leaf cells, hand-written SPICE above them, estimated wire loads); nothing is drawn or extracted yet. Each names the run that made it: `sim B C` stands for `signoff sim signoff/eggbit.toml B --corner C`, and "run" for a `signoff run signoff/eggbit.toml -j 6` of this design state that was stopped before its end. No full `signoff run` has finished yet (see `doc/cpu_time.md`). The design-centre code, used for the error before trim, is 9.
+
+| row | specification | figure | run |
+|---|---|---|---|
+| function_tt | 0 wrong bits, tt, 25 MHz | @FTT@ | `sim macro tt` |
+| function | 0 wrong bits at every corner | @FSS@ | `sim macro ss_cold` |
+| access | at most 10 ns, ss, 1.35 V, 0 and 85 C | 6.34 ns at 0 C, 6.02 ns at 85 C (met) | run |
+| read_margin | at least 40 mV in each of 40 samples, ss, 1.35 V, 0 and 85 C | -8.0 mV, the worse of 2 samples at 0 C (not met; the other 78 not run) | `signoff sim signoff/sweeps/eggbit_margin.toml margin --corner ss_cold --at temp=0 --samples 2` |
+| reference_error | at most 20 mV at 1.35 V, every corner | 55.4 mV at tt (not met); @RSS@ | run; `sim trim ss_cold` |
+| hold_margin | at least 250 mV, 40 samples, ss and ff, 1.35 V, 85 C | 532.7 mV (ss), 501.9 mV (ff) (met) | run |
+| power | at most 0.3 mW, tt, 25 MHz | @PWR@ | `sim power tt` |
+| low_voltage_margin, low_voltage_reads (stretch) | margin above 0 and no wrong read, tt, 1.2 V, 40 samples | not run | `make mc` |
+| standby_leakage (stretch) | at most 5 uA, ff, 1.95 V, 85 C | 13.2 uA (missed) | `sim standby ff_hot`; run |
+| model_agreement | within 15% | not built | |
+| trim_bench, trim_reset, trim_routed, trim_* slack and derate | logic bench, reset test, OpenROAD flow | not built | |
+
+Rows that are not met or not built yet stand in `signoff/pending` with their best figure and reason. Block figures (comparator, reference, bitcell, precharge, write time) are in `doc/block_benches.md`, and the CPU time of each bench in `doc/cpu_time.md`.
+
+## Set-up
+
+```
+make macro    # the whole macro at tt through signoff: search, checkerboard, standby, inverse
+make test     # netlists, testers, pytest, signoff run on every configuration, pending list
+```
+
+`make trim` runs the trim bench at tt and prints the chosen code, the lowest and highest passing codes, the flags and the reference error. `make mc` runs the margin bench's fixed-seed mismatch samples of one column (rows read_margin and the two low-voltage stretch rows); it takes far longer than CI and is not part of `make test`.
+
+The project needs `signoff`, the project's sign-off command, with ngspice, xschem, Icarus Verilog, Tcl with tcllib and the sky130A PDK under `$PDK_ROOT`; `.ci/run` installs Tcl and pytest where they are missing and then runs `make test`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the state of this first cut.
+
+## Layout of the sources
+
+| folder | holds |
+|---|---|
+| cells/ | xschem leaf cells, one block a file, with the reason for each size beside the device |
+| spice/ | column, decoder, control and macro as SPICE; `gen_arrays.tcl` types out the regular netlists beside them |
+| rtl/ | the trim search |
+| tb/ | the bench tester run through ngspice's d_cosim with Icarus |
+| benches/ | ngspice decks, one for each row and one for each block |
+| scripts/ | Tcl measurement code (butterfly noise margin, read margin, margin bench) |
+| tests/ | pytest checks of the measurement code on known waveforms and of the tester against a behavioural memory, and the planted faults |
+| signoff/ | the sign-off configuration, the margin sweep's configuration (sweeps/), the copy of the locked limits, and the pending list |
+| doc/ | design review, design notes and CPU times |

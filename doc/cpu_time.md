@@ -1,0 +1,22 @@
+# CPU time of the benches
+
+Times of this first cut on the 8-core, 24 GiB machine, one ngspice thread a run. "CPU" is user time from `/usr/bin/time`; "wall" is elapsed time while other runs shared the machine, as in CI. Each line names its run; `sim B C` stands for `signoff sim signoff/eggbit.toml B --corner C`.
+
+| bench | corner | runs | time of one run | memory | run |
+|---|---|---|---|---|---|
+| macro | each of 5 | 1 | not finished: more than 80 min wall with six whole-macro runs at once (stopped by the bench's 80-minute limit or by the kernel); about 56 min CPU alone, scaled from the access deck (see below) | 3.0 GB | `signoff run signoff/eggbit.toml -j 6` on this design state |
+| trim | tt, 1.35 V | 1 | about 38 min wall | 3.6 GB | same `signoff run` |
+| access | ss_cold, 0 and 85 C | 2 | about 20 min wall each; 650 s CPU at tt, 0 C | 3.0 to 3.4 GB | same `signoff run`; `sim access tt --at temp=0` |
+| power | tt | 1 | not finished in that run | 3.3 GB or more | same `signoff run` |
+| standby | ff_hot | 1 | 185 s CPU | 3.0 GB | `sim standby ff_hot` |
+| hold | ss_cold and ff_hot, 1.35 V, 85 C | 80 | about 1 s CPU a sample (51 s for 40 samples) | 0.1 GB | `sim hold ff_hot --at vdd=1.35 --at temp=85` |
+| margin, search | ss_cold, 0 C | once a corner and condition | 412 s CPU alone, about 8 min wall loaded | 1.3 GB | the search deck run by ngspice alone; `signoff sim signoff/sweeps/eggbit_margin.toml margin --corner ss_cold --at temp=0 --samples 2` |
+| margin, sample | ss_cold, 0 C | 120 in all | about 8.4 min wall loaded | 1.3 GB | same sweep run |
+| reference | tt | 1 | 65 s CPU | 0.35 GB | `sim reference tt` |
+| sense | tt | 1 | 305 s CPU | small | `sim sense tt` |
+| bitcell_read | ss_cold | 40 | 31 s CPU for 40 | 0.1 GB | `sim bitcell_read ss_cold --samples 40` |
+| write_time | fs_cold | 1 | 4 s CPU | 0.1 GB | `sim write_time fs_cold` |
+| precharge | sf_hot | 1 | 3 s CPU | 0.1 GB | `sim precharge sf_hot` |
+| gates | tt | 1 | 10 s CPU | 0.1 GB | `sim gates tt` |
+
+The whole CI does not fit the 90 minutes it is allowed. The whole-macro decks alone (macro at five corners, trim at five, access at two, power) come to some 500 CPU-minutes, and memory allows only six of them at once, and six at once run about 1.4 times slower each than one alone, so `signoff run` needs two hours or more; the margin bench's 120 sample runs would add some 16 hours, which is why they run by `make mc` instead. No full `signoff run` of this design state has finished yet. The time of a whole-macro run is set by its size (a run of the access deck at tt reported 20,470 circuit equations, and the kit's set-up gives each device its own model card) and by some 130 time points a clock cycle (1331 points for the access deck's 10 cycles); doc/note_bench_cpu_time.md tells how the first decks were brought down from several hours.
