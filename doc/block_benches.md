@@ -11,4 +11,4 @@ Block benches are the decks used while designing each leaf; they print figures t
 | reference | string current, tap steps, settling after a code step and after wake-up, standby current, with 16 comparators as the VREF load | tt | 44.3 uA (79.7 uW); steps 20.1 to 20.7 mV (largest tap error 0.65 mV); time constant 2.78 ns; settled within 1 mV 17.3 ns after a 15-to-0 step; wake-up 18.1 ns; 11.0 nA in standby | `reference --corner tt` |
 | gates | delays of the gate cells and the flip-flop into a fan-out of four | tt | inverter 56 ps, NAND2 50 ps, NOR3 80 ps, flip-flop clock to Q 222 ps | `gates --corner tt` |
 
-The sense figures come from a run of the same comparator made before this page was written (305 s of CPU); the others were run for it. Energy a decision is well above the 175 fJ that the plan allowed: the first stage's switches conduct while its drains fall slowly through the starved tail, and the whole-macro power row carries it (see the power figure in the README).
+The sense figures come from a run of the same comparator made before this page was written (305 s of CPU); the others were run for it. Energy a decision is well above the budget of the Eggbit architecture (section Blocks and budgets, Power at tt, 1.8 V, 27 C, 25 MHz: 35 uW for the 16 comparators and latches, about 175 fJ a decision): the second stage's switches (MS1, MS2, driven by the first stage's drains) and its latch conduct at once while those drains fall slowly through the starved tail. The whole-macro power row carries it (see the power figure in the README).

@@ -4,10 +4,10 @@ Times of this first cut on the 8-core, 24 GiB machine, one ngspice thread a run.
 
 | bench | corner | runs | time of one run | memory | run |
 |---|---|---|---|---|---|
-| macro | each of 5 | 1 | not finished: more than 80 min wall with six whole-macro runs at once (stopped by the bench's 80-minute limit or by the kernel); about 56 min CPU alone, scaled from the access deck (see below) | 3.0 GB | `signoff run signoff/eggbit.toml -j 6` on this design state |
-| trim | tt, 1.35 V | 1 | about 38 min wall | 3.6 GB | same `signoff run` |
+| macro | each of 5 | 1 | 4267 s CPU at tt (71 min wall), 3828 s CPU at ss_cold (64 min wall), with four to six runs at once; in a `signoff run` with six whole-macro runs at once none had finished after 80 min | 3.0 GB | `sim macro tt`, `sim macro ss_cold`; `signoff run signoff/eggbit.toml -j 6` on this design state |
+| trim | each of 5, at 1.35 V | 1 | 1813 s CPU at ss_cold (30 min wall with four to six runs at once); about 38 min wall at tt | 3.0 to 3.6 GB | `sim trim ss_cold`; same `signoff run` |
 | access | ss_cold, 0 and 85 C | 2 | about 20 min wall each; 650 s CPU at tt, 0 C | 3.0 to 3.4 GB | same `signoff run`; `sim access tt --at temp=0` |
-| power | tt | 1 | not finished in that run | 3.3 GB or more | same `signoff run` |
+| power | tt | 1 | 1349 s CPU (22.5 min wall with four to six runs at once) | 3.0 GB | `sim power tt` |
 | standby | ff_hot | 1 | 185 s CPU | 3.0 GB | `sim standby ff_hot` |
 | hold | ss_cold and ff_hot, 1.35 V, 85 C | 80 | about 1 s CPU a sample (51 s for 40 samples) | 0.1 GB | `sim hold ff_hot --at vdd=1.35 --at temp=85` |
 | margin, search | ss_cold, 0 C | once a corner and condition | 412 s CPU alone, about 8 min wall loaded | 1.3 GB | the search deck run by ngspice alone; `signoff sim signoff/sweeps/eggbit_margin.toml margin --corner ss_cold --at temp=0 --samples 2` |
@@ -19,4 +19,4 @@ Times of this first cut on the 8-core, 24 GiB machine, one ngspice thread a run.
 | precharge | sf_hot | 1 | 3 s CPU | 0.1 GB | `sim precharge sf_hot` |
 | gates | tt | 1 | 10 s CPU | 0.1 GB | `sim gates tt` |
 
-The whole CI does not fit the 90 minutes it is allowed. The whole-macro decks alone (macro at five corners, trim at five, access at two, power) come to some 500 CPU-minutes, and memory allows only six of them at once, and six at once run about 1.4 times slower each than one alone, so `signoff run` needs two hours or more; the margin bench's 120 sample runs would add some 16 hours, which is why they run by `make mc` instead. No full `signoff run` of this design state has finished yet. The time of a whole-macro run is set by its size (a run of the access deck at tt reported 20,470 circuit equations, and the kit's set-up gives each device its own model card) and by some 130 time points a clock cycle (1331 points for the access deck's 10 cycles); doc/note_bench_cpu_time.md tells how the first decks were brought down from several hours.
+The whole CI does not fit the 90 minutes it is allowed. The whole-macro decks alone (macro at five corners, trim at five, access at two, power) come to some 550 CPU-minutes, and memory allows only six of them at once, and six at once run about 1.4 times slower each than one alone, so `signoff run` needs two hours or more; the margin bench's 120 sample runs would add some 16 hours, which is why they run by `make mc` instead. No full `signoff run` of this design state has finished yet. The time of a whole-macro run is set by its size (a run of the access deck at tt reported 20,470 circuit equations, and the kit's set-up gives each device its own model card) and by some 130 time points a clock cycle (1331 points for the access deck's 10 cycles); doc/note_bench_cpu_time.md tells how the first decks were brought down from several hours.
