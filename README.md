@@ -26,7 +26,7 @@ Every figure below comes from the schematic (xschem leaf cells, hand-written SPI
 | row | specification | figure | run |
 |---|---|---|---|
 | function_tt | 0 wrong bits, tt, 25 MHz | 0 wrong bits in 48 reads; search code 6, window 0 to 13 with EDGE (met) | `sim macro tt` |
-| function | 0 wrong bits at every corner | 0 at tt and ss_cold (met there); @FOTHER@ | `sim macro tt`, `sim macro ss_cold`@FRUNS@ |
+| function | 0 wrong bits at every corner | 0 at tt, ss_cold, fs_cold and sf_hot, each with code 6 (met there); ff_hot not run yet | `sim macro C` for each of those corners |
 | access | at most 10 ns, ss, 1.35 V, 0 and 85 C | 6.34 ns at 0 C, 6.02 ns at 85 C (met) | run |
 | read_margin | at least 40 mV in each of 40 samples, ss, 1.35 V, 0 and 85 C | -8.0 mV, the worse of 2 samples at 0 C (not met; the other 78 not run) | `signoff sim signoff/sweeps/eggbit_margin.toml margin --corner ss_cold --at temp=0 --samples 2` |
 | reference_error | at most 20 mV at 1.35 V, every corner | 55.4 mV at tt and 37.0 mV at ss_cold (not met); the other three corners not run | run; `sim trim ss_cold` |
