@@ -29,7 +29,7 @@ Every figure below comes from the schematic (xschem leaf cells, hand-written SPI
 | function | 0 wrong bits at every corner | 0 at tt, ss_cold, fs_cold and sf_hot, each with code 6 (met there); ff_hot not run yet | `sim macro C` for each of those corners |
 | access | at most 10 ns, ss, 1.35 V, 0 and 85 C | 6.34 ns at 0 C, 6.02 ns at 85 C (met) | run |
 | read_margin | at least 40 mV in each of 40 samples, ss, 1.35 V, 0 and 85 C | -8.0 mV, the worse of 2 samples at 0 C (not met; the other 78 not run) | `signoff sim signoff/sweeps/eggbit_margin.toml margin --corner ss_cold --at temp=0 --samples 2` |
-| reference_error | at most 20 mV at 1.35 V, every corner | 55.4 mV at tt and 37.0 mV at ss_cold (not met); the other three corners not run | run; `sim trim ss_cold` |
+| reference_error | at most 20 mV at 1.35 V, every corner | 74.8 mV at ff_hot, the worst; 55.4 (tt), 37.0 (ss_cold), 58.2 (fs_cold), 58.3 mV (sf_hot) (not met) | run (tt); `sim trim C` (the others) |
 | hold_margin | at least 250 mV, 40 samples, ss and ff, 1.35 V, 85 C | 532.7 mV (ss), 501.9 mV (ff) (met) | run |
 | power | at most 0.3 mW, tt, 25 MHz | 0.290 mW (met) | `sim power tt` |
 | low_voltage_margin, low_voltage_reads (stretch) | margin above 0 and no wrong read, tt, 1.2 V, 40 samples | not run | `make mc` |

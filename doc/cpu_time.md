@@ -5,7 +5,7 @@ Times of this first cut on the 8-core, 24 GiB machine, one ngspice thread a run.
 | bench | corner | runs | time of one run | memory | run |
 |---|---|---|---|---|---|
 | macro | each of 5 | 1 | 4267 s CPU at tt (71 min wall), 3828 s CPU at ss_cold (64 min wall), 3780 s at fs_cold (63 min wall), 3527 s at sf_hot (59 min wall), with four to six runs at once; in a `signoff run` that started more whole-macro runs than memory held, none finished (four were stopped by the kernel after an hour, one by the 80-minute limit) | 3.0 GB | `sim macro C` at those corners; `signoff run signoff/eggbit.toml -j 6` on this design state |
-| trim | each of 5, at 1.35 V | 1 | 1813 s CPU at ss_cold (30 min wall with four to six runs at once); about 38 min wall at tt | 3.0 to 3.6 GB | `sim trim ss_cold`; same `signoff run` |
+| trim | each of 5, at 1.35 V | 1 | 1813 s CPU at ss_cold, 1625 s at fs_cold, 1565 s at sf_hot, 1540 s at ff_hot (26 to 30 min wall with three to six runs at once); about 38 min wall at tt | 3.0 to 3.6 GB | `sim trim C`; same `signoff run` (tt) |
 | access | ss_cold, 0 and 85 C | 2 | about 20 min wall each; 650 s CPU at tt, 0 C | 3.0 to 3.4 GB | same `signoff run`; `sim access tt --at temp=0` |
 | power | tt | 1 | 1349 s CPU (22.5 min wall with four to six runs at once) | 3.0 GB | `sim power tt` |
 | standby | ff_hot | 1 | 185 s CPU | 3.0 GB | `sim standby ff_hot` |
