@@ -66,7 +66,7 @@ for {set row 0} {$row < 16} {incr row} {
     append zeros ".ic [cell_node $row q]=0 [cell_node $row qb]={vdd}\n"
 }
 cd $folder
-# One thread for each ngspice run; CI runs one sample a core.
+# One thread for each ngspice run; each sample runs on one core.
 set channel [open .spiceinit w]
 puts $channel "set num_threads=1"
 # as in the configuration: the truncation-error tolerance that ngspice drops
