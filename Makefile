@@ -11,7 +11,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 # access and trim), so six at once fit in 24 GiB; with eight, runs were killed.
 JOBS       ?= 6
 
-.PHONY: all netlist rtl macro trim mc test pytest signoff pending clean
+.PHONY: all netlist rtl macro trim mc test pytest signoff untrimmed pending clean
 
 all: netlist rtl
 
@@ -75,10 +75,20 @@ signoff: netlist rtl
 	    || { echo "sign-off of $$config did not pass"; exit 1; }; \
 	done
 
+# The specification's goal on trim.untrimmed_error_mv is one that signoff's goals
+# check can't read (its row in signoff/pending says why), so this reads the
+# figure from the trim bench's run at each of the specification's corners,
+# prints it, and fails where a run or its figure is missing.
+CORNERS := $(shell python3 -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/eggbit.limits.toml", "rb"))["corner"]))')
+untrimmed:
+	tclsh scripts/untrimmed.tcl build/signoff/eggbit/spec/trim $(CORNERS) | tee build/untrimmed.txt
+
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: netlist rtl pytest signoff pending
+# The goal's own check reads what signoff run left, so it runs after it.
+test: netlist rtl pytest signoff
+	$(MAKE) untrimmed pending
 
 clean:
 	rm -rf build
