@@ -8,8 +8,9 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 # Each whole-macro ngspice run holds about 3 GB (seen in the tt runs of macro,
-# access and trim), so six at once fit in 24 GiB; with eight, runs were killed.
-JOBS       ?= 6
+# access and trim), so seven at once fit in 24 GiB (seven copies of the macro
+# deck left 3.2 GB free); with eight, runs were killed.
+JOBS       ?= 7
 
 .PHONY: all netlist rtl macro trim mc test pytest signoff untrimmed pending clean
 

@@ -11,6 +11,10 @@ Eggbit macro: trim search, checkerboard, standby and inverse pass at 25 MHz
 .meas tran f_clock_mhz param='1e-6/t_period'
 
 .options method=gear
-* The maximum step of 1 ns leaves the step to the truncation-error control.
-.tran 100p 5u 0 1n
+* Only the clock is kept, for the clock-rate measure; the tester's counts come
+* from the co-simulation. Keeping every node cost 8% more time (300 ns at tt).
+.save v(clk)
+* The maximum step of 4 ns leaves the step to the truncation-error control; it
+* took 9% less transient time than 1 ns over the first 300 ns at tt.
+.tran 100p 5u 0 4n
 .end

@@ -11,8 +11,9 @@ Eggbit trim: search on the whole macro, then the reference against the bitline m
 * however long it is; a .control deck otherwise stores every node at every step.
 .save v(clk) v(probe) v(vdd) v(xmacro.sae) v(xmacro.vref) v(xmacro.xcolumn0.rbl)
 .control
-* The maximum step of 1 ns leaves the step to the truncation-error control.
-tran 100p 2.2u 0 1n
+* The maximum step of 4 ns leaves the step to the truncation-error control; on
+* the macro deck it took 9% less transient time than 1 ns (first 300 ns at tt).
+tran 100p 2.2u 0 4n
 meas tran t_period trig v(clk) val=0.5 rise=10 targ v(clk) val=0.5 rise=11
 let f_clock_mhz = 1e-6 / t_period
 print f_clock_mhz

@@ -26,10 +26,10 @@ Every figure below comes from the schematic (xschem leaf cells, hand-written SPI
 | row | specification | figure | run |
 |---|---|---|---|
 | function_tt | 0 wrong bits, tt, 25 MHz | 0 wrong bits in 48 reads; search code 6, window 0 to 13 with EDGE (met) | `sim macro tt` |
-| function | 0 wrong bits at every corner | 0 at tt, ss_cold, fs_cold and sf_hot, each with code 6 (met there); ff_hot not run yet | `sim macro C` for each of those corners |
+| function | 0 wrong bits at every corner | 0 wrong bits in 48 reads at each of tt, ss_cold, ff_hot, fs_cold and sf_hot, each with code 6 (met) | `sim macro C` for each corner |
 | access | at most 10 ns, ss, 1.35 V, 0 and 85 C | 6.34 ns at 0 C, 6.02 ns at 85 C (met) | run |
 | read_margin | at least 40 mV in each of 40 samples, ss, 1.35 V, 0 and 85 C | -8.0 mV, the worse of 2 samples at 0 C (not met; the other 78 not run) | `signoff sim signoff/sweeps/eggbit_margin.toml margin --corner ss_cold --at temp=0 --samples 2` |
-| reference_error | at most 20 mV at 1.35 V, every corner | 74.8 mV at ff_hot, the worst; 55.4 (tt), 37.0 (ss_cold), 58.2 (fs_cold), 58.3 mV (sf_hot) (not met) | run (tt); `sim trim C` (the others) |
+| reference_error | at most 20 mV at 1.35 V, every corner | 74.8 mV at ff_hot, the worst; 55.2 (tt), 37.0 (ss_cold), 58.2 (fs_cold), 58.3 mV (sf_hot) (not met); before trim, at code 9, 31.1 mV at tt | `sim trim C`; at ss_cold, ff_hot, fs_cold and sf_hot with the trim deck's earlier 1 ns maximum step |
 | hold_margin | at least 250 mV, 40 samples, ss and ff, 1.35 V, 85 C | 532.7 mV (ss), 501.9 mV (ff) (met) | run |
 | power | at most 0.3 mW, tt, 25 MHz | 0.290 mW (met) | `sim power tt` |
 | low_voltage_margin, low_voltage_reads (stretch) | margin above 0 and no wrong read, tt, 1.2 V, 40 samples | not run | `make mc` |
@@ -43,10 +43,10 @@ Rows that are not met or not built yet stand in `signoff/pending` with their bes
 
 ```
 make macro    # the whole macro at tt through signoff: search, checkerboard, standby, inverse
-make test     # netlists, testers, pytest, signoff run on every configuration, pending list
+make test     # netlists, testers, pytest, signoff run on every configuration, error before trim, pending list
 ```
 
-`make trim` runs the trim bench at tt and prints the chosen code, the lowest and highest passing codes, the flags and the reference error. `make mc` runs the margin bench's fixed-seed mismatch samples of one column (rows read_margin and the two low-voltage stretch rows); it takes far longer than CI and is not part of `make test`.
+`make trim` runs the trim bench at tt and prints the chosen code, the lowest and highest passing codes, the flags and the reference error. `make untrimmed` prints the error before trim (`trim.untrimmed_error_mv`, at the design-centre code) from the trim bench's run at each of the specification's corners and fails where one is missing; `make test` runs it after `signoff run`, because signoff's goals check reads only the rows' figures and never finds this bench figure (its row in `signoff/pending` starts with `tool:`). `make mc` runs the margin bench's fixed-seed mismatch samples of one column (rows read_margin and the two low-voltage stretch rows); it takes far longer than CI and is not part of `make test`.
 
 The project needs `signoff`, the project's sign-off command, with ngspice, xschem, Icarus Verilog, Tcl with tcllib and the sky130A PDK under `$PDK_ROOT`; `.ci/run` installs Tcl and pytest where they are missing and then runs `make test`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the state of this first cut.
 

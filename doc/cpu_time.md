@@ -4,9 +4,9 @@ Times of this first cut on the 8-core, 24 GiB machine, one ngspice thread a run.
 
 | bench | corner | runs | time of one run | memory | run |
 |---|---|---|---|---|---|
-| macro | each of 5 | 1 | 4267 s CPU at tt (71 min wall), 3828 s CPU at ss_cold (64 min wall), 3780 s at fs_cold (63 min wall), 3527 s at sf_hot (59 min wall), with four to six runs at once; in a `signoff run` that started more whole-macro runs than memory held, none finished (four were stopped by the kernel after an hour, one by the 80-minute limit) | 3.0 GB | `sim macro C` at those corners; `signoff run signoff/eggbit.toml -j 6` on this design state |
-| trim | each of 5, at 1.35 V | 1 | 1813 s CPU at ss_cold, 1625 s at fs_cold, 1565 s at sf_hot, 1540 s at ff_hot (26 to 30 min wall with three to six runs at once); about 38 min wall at tt | 3.0 to 3.6 GB | `sim trim C`; same `signoff run` (tt) |
-| access | ss_cold, 0 and 85 C | 2 | about 20 min wall each; 650 s CPU at tt, 0 C | 3.0 to 3.4 GB | same `signoff run`; `sim access tt --at temp=0` |
+| macro | each of 5 | 1 | 1917 s CPU at tt (32.0 min wall), 1698 s at ss_cold (28.4 min), 1905 s at ff_hot (31.8 min), 1760 s at fs_cold (29.4 min), 1628 s at sf_hot (27.2 min), with up to five runs and one trim run at once; before the maximum step went from 1 to 4 ns and the deck kept every node, 4267 s at tt and 3828 s at ss_cold | 3.0 GB | `sim macro C`, each corner in its own folder (`--out`), on this design state |
+| trim | each of 5, at 1.35 V | 1 | 696 s CPU at tt (11.7 min wall, with five macro runs at once); before the maximum step went from 1 to 4 ns, 1540 to 1813 s at the other corners | 3.0 GB | `sim trim tt`, on this design state |
+| access | ss_cold, 0 and 85 C | 2 | about 20 min wall each; 650 s CPU at tt, 0 C | 3.0 to 3.4 GB | a `signoff run signoff/eggbit.toml -j 6` of an earlier design state with the same access deck, stopped before its end; `sim access tt --at temp=0` |
 | power | tt | 1 | 1349 s CPU (22.5 min wall with four to six runs at once) | 3.0 GB | `sim power tt` |
 | standby | ff_hot | 1 | 185 s CPU | 3.0 GB | `sim standby ff_hot` |
 | hold | ss_cold and ff_hot, 1.35 V, 85 C | 80 | about 1 s CPU a sample (51 s for 40 samples) | 0.1 GB | `sim hold ff_hot --at vdd=1.35 --at temp=85` |
@@ -19,4 +19,4 @@ Times of this first cut on the 8-core, 24 GiB machine, one ngspice thread a run.
 | precharge | sf_hot | 1 | 3 s CPU | 0.1 GB | `sim precharge sf_hot` |
 | gates | tt | 1 | 10 s CPU | 0.1 GB | `sim gates tt` |
 
-The whole CI does not fit the 90 minutes it is allowed. The whole-macro decks alone (macro at five corners, trim at five, access at two, power) come to some 550 CPU-minutes, and memory allows only six of them at once, and six at once run about 1.4 times slower each than one alone, so `signoff run` needs two hours or more; the margin bench's 120 sample runs would add some 16 hours, which is why they run by `make mc` instead. No full `signoff run` of this design state has finished yet. The time of a whole-macro run is set by its size (a run of the access deck at tt reported 20,470 circuit equations, and the kit's set-up gives each device its own model card) and by some 130 time points a clock cycle (1331 points for the access deck's 10 cycles); doc/note_bench_cpu_time.md tells how the first decks were brought down from several hours.
+The last CI run of the earlier design state took 6126 s, over the 90 minutes the CI is allowed: its whole-macro decks came to some 550 CPU-minutes with six runs at once. Three changes bring them down. The macro deck kept every node at every step; it now keeps the clock alone. The macro and trim decks now take a maximum step of 4 ns in place of 1 ns, still leaving the step to the truncation-error control. On a copy of the tt macro deck cut to 300 ns, run three at once, keeping the clock alone took 8% less CPU (142.7 against 153.9 s) and the 4 ns step 9% less transient time (77.6 against 85.0 s; 669 against 848 time points); over the whole 5 us the macro deck went from 4267 to 1917 s at tt, as the quiet half-cycles after the search and the writes now take few points. The function row still gave 0 wrong bits in 48 reads at all five corners with the same search code 6, and the trim bench at tt gave 55.2 mV against 55.4 mV before. `make test` runs seven benches at once: seven copies of the macro deck held 20.9 GB together and left 3.2 GB free, and each took about 10% longer than one run alone (67 to 87 s of transient time against 72 s). A whole-macro run's memory is set by the kit's models: a deck of 500 lone nfet_01v8 devices held 408 MB, about 0.8 MB a device, and the whole macro 3.0 GB from its set-up on, whatever is saved. The time of a whole-macro run is otherwise set by its size (a run of the access deck at tt reported 20,470 circuit equations) and by its first operating point (about 56 s of the 141 s analysis of the 300 ns copy). The access and power decks keep their 1 ns step, as neither is on the CI's longest path. The margin bench's 120 sample runs would add some 16 hours, which is why they run by `make mc` instead. doc/note_bench_cpu_time.md tells how the first decks were brought down from several hours.
