@@ -10,15 +10,10 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [info script]] read_text.tcl]
+
 proc read_blocks {path} {
-    if {![file exists $path]} {
-        fail "no such file: $path"
-    }
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path: $channel"
-    }
-    set lines [split [read $channel] "\n"]
-    close $channel
+    set lines [split [read_text $path] "\n"]
 
     set blocks {}
     set points {}

@@ -19,12 +19,10 @@ proc number {word what} {
     return $word
 }
 
+source [file join [file dirname [info script]] read_text.tcl]
+
 proc read_records {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
 
     set records [dict create supply {} reads {} offset {}]
     set number 0

@@ -14,15 +14,10 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [info script]] read_text.tcl]
+
 proc read_figure {log} {
-    if {![file exists $log]} {
-        fail "no such file: $log"
-    }
-    if {[catch {open $log r} channel]} {
-        fail "cannot read $log: $channel"
-    }
-    set text [read $channel]
-    close $channel
+    set text [read_text $log]
 
     set found {}
     foreach line [split $text "\n"] {

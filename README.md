@@ -21,19 +21,19 @@ Eggbit is a 256-bit SRAM hard macro for SKY130, organised as 16 words of 16 bits
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells, hand-written SPICE above them, estimated wire loads); nothing is drawn or extracted yet. Each names the run that made it: `sim B C` stands for `signoff sim signoff/eggbit.toml B --corner C`, and "run" for a `signoff run signoff/eggbit.toml -j 6` of this design state that was stopped before its end. No full `signoff run` has finished yet (see `doc/cpu_time.md`). The design-centre code, used for the error before trim, is 9.
+Every figure below comes from the schematic (xschem leaf cells, hand-written SPICE above them, estimated wire loads); nothing is drawn or extracted yet. Each names the run that made it: `sim B C` stands for `signoff sim signoff/eggbit.toml B --corner C`, and "CI" for the `signoff run signoff/eggbit.toml -j 7` and `make untrimmed` inside `.ci/run` on a clean clone of this design state, which ended with SIGNOFF OPEN and exit code 0 after 2424 s (see `doc/cpu_time.md`). The design-centre code, used for the error before trim, is 9.
 
 | row | specification | figure | run |
 |---|---|---|---|
-| function_tt | 0 wrong bits, tt, 25 MHz | 0 wrong bits in 48 reads; search code 6, window 0 to 13 with EDGE (met) | `sim macro tt` |
-| function | 0 wrong bits at every corner | 0 wrong bits in 48 reads at each of tt, ss_cold, ff_hot, fs_cold and sf_hot, each with code 6 (met) | `sim macro C` for each corner |
-| access | at most 10 ns, ss, 1.35 V, 0 and 85 C | 6.34 ns at 0 C, 6.02 ns at 85 C (met) | run |
+| function_tt | 0 wrong bits, tt, 25 MHz | 0 wrong bits in 48 reads; search code 6, window 0 to 13 with EDGE (met) | CI; `sim macro tt` |
+| function | 0 wrong bits at every corner | 0 wrong bits in 48 reads at each of tt, ss_cold, ff_hot, fs_cold and sf_hot, each with code 6 (met) | CI; `sim macro C` for each corner |
+| access | at most 10 ns, ss, 1.35 V, 0 and 85 C | 6.34 ns at 0 C, 6.02 ns at 85 C (met) | CI |
 | read_margin | at least 40 mV in each of 40 samples, ss, 1.35 V, 0 and 85 C | -8.0 mV, the worse of 2 samples at 0 C (not met; the other 78 not run) | `signoff sim signoff/sweeps/eggbit_margin.toml margin --corner ss_cold --at temp=0 --samples 2` |
-| reference_error | at most 20 mV at 1.35 V, every corner | 74.8 mV at ff_hot, the worst; 55.2 (tt), 37.0 (ss_cold), 58.2 (fs_cold), 58.3 mV (sf_hot) (not met); before trim, at code 9, 31.1 mV at tt | `sim trim C`; at ss_cold, ff_hot, fs_cold and sf_hot with the trim deck's earlier 1 ns maximum step |
-| hold_margin | at least 250 mV, 40 samples, ss and ff, 1.35 V, 85 C | 532.7 mV (ss), 501.9 mV (ff) (met) | run |
-| power | at most 0.3 mW, tt, 25 MHz | 0.290 mW (met) | `sim power tt` |
+| reference_error | at most 20 mV at 1.35 V, every corner | 75.1 mV at ff_hot, the worst; 55.2 (tt), 36.7 (ss_cold), 58.1 (fs_cold), 57.9 mV (sf_hot), each with code 6 from a window that starts at code 0 (not met); before trim, at code 9: 31.1 (tt), 12.9 (ss_cold), 51.4 (ff_hot), 33.9 (fs_cold), 33.7 mV (sf_hot) | CI |
+| hold_margin | at least 250 mV, 40 samples, ss and ff, 1.35 V, 85 C | 532.7 mV (ss), 501.9 mV (ff) (met) | CI |
+| power | at most 0.3 mW, tt, 25 MHz | 0.290 mW (met) | CI; `sim power tt` |
 | low_voltage_margin, low_voltage_reads (stretch) | margin above 0 and no wrong read, tt, 1.2 V, 40 samples | not run | `make mc` |
-| standby_leakage (stretch) | at most 5 uA, ff, 1.95 V, 85 C | 13.2 uA (missed) | `sim standby ff_hot`; run |
+| standby_leakage (stretch) | at most 5 uA, ff, 1.95 V, 85 C | 13.2 uA (missed) | CI; `sim standby ff_hot` |
 | model_agreement | within 15% | not built | |
 | trim_bench, trim_reset, trim_routed, trim_* slack and derate | logic bench, reset test, OpenROAD flow | not built | |
 
