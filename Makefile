@@ -80,7 +80,8 @@ signoff: netlist rtl
 # check can't read (its row in signoff/pending says why), so this reads the
 # figure from the trim bench's run at each of the specification's corners,
 # prints it, and fails where a run or its figure is missing.
-CORNERS := $(shell python3 -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/eggbit.limits.toml", "rb"))["corner"]))')
+# Set with = so that only this target reads the limits file.
+CORNERS = $(shell python3 -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/eggbit.limits.toml", "rb"))["corner"]))')
 untrimmed:
 	tclsh scripts/untrimmed.tcl build/signoff/eggbit/spec/trim $(CORNERS) | tee build/untrimmed.txt
 

@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -7,6 +8,25 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "untrimmed.tcl"
 CASES = ROOT / "tests" / "cases"
+
+
+# Each case is one trim run's log. The folders that signoff leaves are laid out
+# in a temporary folder: one a run, named after its corner and condition, with
+# the case as its run.log.
+RUNS = {
+    "two": {"tt_vdd_1.35": "untrimmed_two_tt.txt", "ss_cold_vdd_1.35": "untrimmed_two_ss_cold.txt"},
+    "garbled": {"tt_vdd_1.35": "untrimmed_garbled.txt"},
+    "no_figure": {"tt_vdd_1.35": "untrimmed_no_figure.txt"},
+    "twice": {"tt_vdd_1.35": "untrimmed_twice.txt"},
+}
+
+
+def trim_dir(tmp_path, name):
+    folder = tmp_path / "trim"
+    for run_name, case in RUNS.get(name, {}).items():
+        (folder / run_name).mkdir(parents=True)
+        shutil.copy(CASES / case, folder / run_name / "run.log")
+    return folder
 
 
 def run(folder, *corners):
@@ -24,8 +44,8 @@ def figures(result):
 # The two logs print 13.2 mV (tt) and 51.7 mV (ss_cold); the larger must be
 # reported as the worst whichever corner is named first.
 @pytest.mark.parametrize("corners", [("tt", "ss_cold"), ("ss_cold", "tt")])
-def test_worst_in_either_order(corners):
-    each, worst = figures(run(CASES / "untrimmed_two", *corners))
+def test_worst_in_either_order(tmp_path, corners):
+    each, worst = figures(run(trim_dir(tmp_path, "two"), *corners))
     assert each == {"tt": pytest.approx(13.2), "ss_cold": pytest.approx(51.7)}
     assert worst == (pytest.approx(51.7), "ss_cold")
 
@@ -33,16 +53,16 @@ def test_worst_in_either_order(corners):
 @pytest.mark.parametrize(
     "folder, corners",
     [
-        ("untrimmed_two", ("tt", "ff_hot")),  # a corner with no run
-        ("untrimmed_missing", ("tt",)),  # no such folder
-        ("untrimmed_no_figure", ("tt",)),  # the measure failed, no figure printed
-        ("untrimmed_garbled", ("tt",)),  # nan
-        ("untrimmed_twice", ("tt",)),  # printed twice
-        ("untrimmed_two", ()),  # no corner named
+        ("two", ("tt", "ff_hot")),  # a corner with no run
+        ("missing", ("tt",)),  # no such folder
+        ("no_figure", ("tt",)),  # the measure failed, no figure printed
+        ("garbled", ("tt",)),  # nan
+        ("twice", ("tt",)),  # printed twice
+        ("two", ()),  # no corner named
     ],
 )
-def test_bad_input_fails(folder, corners):
-    result = run(CASES / folder, *corners)
+def test_bad_input_fails(tmp_path, folder, corners):
+    result = run(trim_dir(tmp_path, folder), *corners)
     assert result.returncode != 0
     assert "worst" not in result.stdout
     assert result.stderr.startswith("untrimmed:")
