@@ -12,7 +12,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 # deck left 3.2 GB free); with eight, runs were killed.
 JOBS       ?= 7
 
-.PHONY: all netlist rtl macro trim mc test pytest signoff untrimmed pending clean
+.PHONY: all netlist rtl macro trim mc test pytest signoff untrimmed pending clean column
 
 all: netlist rtl
 
@@ -42,7 +42,7 @@ build/rtl/eggbit_macro_tb.vvp: DEFINES :=
 build/rtl/eggbit_trim_tb.vvp: DEFINES := -DTRIM_BENCH
 build/rtl/eggbit_power_tb.vvp: DEFINES := -DPOWER_BENCH
 build/rtl/eggbit_access_tb.vvp: DEFINES := -DACCESS_BENCH
-build/rtl/eggbit_slice_tb.vvp: DEFINES := -DTRIM_BENCH -DSLICE_BENCH
+build/rtl/eggbit_slice_tb.vvp: DEFINES := -DSLICE_BENCH
 $(TESTERS): rtl/eggbit_trim.sv tb/eggbit_tester.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 $(DEFINES) -o $@ $^
@@ -55,20 +55,23 @@ trim: netlist rtl
 	signoff sim signoff/eggbit.toml trim --corner tt
 
 # SWEEPS
-# Fixed-seed mismatch samples of one column: the margin bench's 120 runs
-# (40 at ss_cold for each of 0 and 85 C, 40 at tt and 1.2 V for the stretch
-# rows) run here, outside CI; each run's figures stay under build/sweeps/.
+# The margin bench of signoff/eggbit.toml with more fixed-seed samples than
+# the specification's 40, at each condition of its rows; each run's figures
+# stay under build/mc/.
+MC_SAMPLES ?= 200
 mc: netlist rtl
-	@mkdir -p build/sweeps
-	signoff sim signoff/sweeps/eggbit_margin.toml margin --corner ss_cold -j $(JOBS) --out build/sweeps/margin_ss_cold \
-	  | tee build/sweeps/margin_ss_cold.txt
-	signoff sim signoff/sweeps/eggbit_margin.toml margin --corner tt -j $(JOBS) --out build/sweeps/margin_tt \
-	  | tee build/sweeps/margin_tt.txt
+	@mkdir -p build/mc
+	signoff sim signoff/eggbit.toml margin --corner ss_cold --at temp=0 --at vdd=1.35 --samples $(MC_SAMPLES) -j $(JOBS) \
+	  --out build/mc/ss_cold_0c | tee build/mc/ss_cold_0c.txt
+	signoff sim signoff/eggbit.toml margin --corner ss_cold --at temp=85 --at vdd=1.35 --samples $(MC_SAMPLES) -j $(JOBS) \
+	  --out build/mc/ss_cold_85c | tee build/mc/ss_cold_85c.txt
+	signoff sim signoff/eggbit.toml margin --corner tt --at vdd=1.2 --at temp=27 --samples $(MC_SAMPLES) -j $(JOBS) \
+	  --out build/mc/tt_1v2 | tee build/mc/tt_1v2.txt
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist rtl
+signoff: netlist rtl build/layout/eggbit_column.gds build/netlist/eggbit_column.spice
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) | tee build/signoff-$$(basename $$config .toml).txt; \
@@ -76,11 +79,46 @@ signoff: netlist rtl
 	    || { echo "sign-off of $$config did not pass"; exit 1; }; \
 	done
 
-# The specification's goal on trim.untrimmed_error_mv is one that signoff's goals
-# check can't read (its row in signoff/pending says why), so this reads the
-# figure from the trim bench's run at each of the specification's corners,
-# prints it, and fails where a run or its figure is missing.
-# Set with = so that only this target reads the limits file.
+# COLUMN LAYOUT
+# The schematic column carries estimated wire loads, which the drawn column
+# replaces, so LVS reads it without them.
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+COLUMN_BUILT := build/layout/eggbit_column.gds build/netlist/eggbit_column.spice
+
+build/netlist/eggbit_column.spice: spice/eggbit_column.sp
+	@mkdir -p build/netlist
+	grep -v '^Cwire_' $< > $@
+	@grep -q '^\.subckt eggbit_column ' $@ || { echo "netlist: $@ has no .subckt eggbit_column"; rm -f $@; exit 1; }
+
+build/layout/eggbit_column.gds: layout/eggbit_column.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.txt 2>&1 < /dev/null \
+	  || { echo "layout: magic failed on $<"; tail -n 20 build/layout/magic.txt; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@"; tail -n 20 build/layout/magic.txt; exit 1; }
+
+# Sign-off of the drawn column, its extracted netlist, and the coupling into
+# REFC from two columns placed at the macro's pitch (not run in CI).
+column: netlist $(COLUMN_BUILT)
+	signoff run signoff/eggbit_column.toml | tee build/signoff-eggbit_column.txt
+	@tail -n 1 build/signoff-eggbit_column.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' \
+	  || { echo "column: sign-off of the layout failed (build/signoff-eggbit_column.txt)"; exit 1; }
+	signoff extract signoff/eggbit_column.toml eggbit_column \
+	  || { echo "column: extraction of build/layout/eggbit_column.gds failed"; exit 1; }
+	@test -s build/extracted/eggbit_column.spice || { echo "column: no extracted netlist build/extracted/eggbit_column.spice"; exit 1; }
+	@rm -f build/layout/eggbit_column_pair.spice
+	COLUMN_PAIR=1 magic -dnull -noconsole -rcfile $(MAGICRC) layout/eggbit_column.tcl > build/layout/magic_pair.txt 2>&1 < /dev/null \
+	  || { echo "column: magic failed on the two-column extraction"; tail -n 20 build/layout/magic_pair.txt; exit 1; }
+	@test -s build/layout/eggbit_column_pair.spice || { echo "column: no two-column netlist build/layout/eggbit_column_pair.spice"; exit 1; }
+	tclsh scripts/coupling.tcl build/layout/eggbit_column_pair.spice | tee build/layout/coupling.txt
+
+doc/column_layout.png: build/layout/eggbit_column.gds scripts/layout_png.py
+	GDS=$< PNG=$@ klayout -zz -r scripts/layout_png.py
+
+# The error before trim has no bound, and signoff reports only the rows'
+# figures, so this reads trim.untrimmed_error_mv from the trim bench's run at
+# each of the specification's corners, prints it, and fails where a run or its
+# figure is missing. Set with = so that only this target reads the limits file.
 CORNERS = $(shell python3 -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/eggbit.limits.toml", "rb"))["corner"]))')
 untrimmed:
 	tclsh scripts/untrimmed.tcl build/signoff/eggbit/spec/trim $(CORNERS) | tee build/untrimmed.txt
@@ -88,7 +126,7 @@ untrimmed:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-# The goal's own check reads what signoff run left, so it runs after it.
+# The error before trim is read from what signoff run left, so it runs after it.
 test: netlist rtl pytest signoff
 	$(MAKE) untrimmed pending
 

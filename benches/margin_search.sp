@@ -1,11 +1,8 @@
 * Margin bench, part one: the trim search on the slice with mismatch switched off
-.include header.spice
+.include @HEADER@
 .param mc_mm_switch=0
-.include cells.spice
-.include @ROOT@/spice/eggbit_control.sp
-.include @ROOT@/spice/eggbit_decoder.sp
-.include @ROOT@/spice/eggbit_column.sp
-.include @ROOT@/benches/margin_slice.sp
+.include @NETLIST@
+@LEVELS@
 
 * SUPPLY AND CLOCK
 Vdd vdd 0 {vdd}
@@ -17,8 +14,8 @@ Aclk [clk] [clk_d] to_logic
 Atester [clk_d q0_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d]
 + [a0_d a1_d a2_d a3_d d0_d d1_d d2_d d3_d d4_d d5_d d6_d d7_d d8_d d9_d d10_d d11_d d12_d d13_d d14_d d15_d
 + we_d ce_d trim0_d trim1_d trim2_d trim3_d probe_d] tester
-.model tester d_cosim simulation="ivlng" sim_args=["./slice_tb.vvp"]
-.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
+.model tester d_cosim simulation="ivlng" sim_args=["@ROOT@/build/rtl/eggbit_slice_tb.vvp"]
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 .model to_pin dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 Vzero zero 0 0
 Azero [zero] [zero_d] to_logic
@@ -41,9 +38,17 @@ Xslice clk ce we a0 a1 a2 a3 d0 trim0 trim1 trim2 trim3 q0 vdd 0 eggbit_slice
 Cq0 q0 0 20f
 Aq [q0] [q0_d] to_logic
 @IC@
-* The tester prints the code; batch mode needs one measure to run the transient.
-.meas tran t_period trig v(clk) val={vdd/2} rise=10 targ v(clk) val={vdd/2} rise=11
 .options method=gear
-* The maximum step of 1 ns leaves the step to the truncation-error control.
-.tran 100p 2.2u 0 1n
+.save v(trim0) v(trim1) v(trim2) v(trim3)
+
+* The tester prints the code at the 40th falling edge, 1600 ns in, and the
+* pins carry it from the 39th on.
+.control
+tran 100p @STOP@ 0 4n
+meas tran trim0_pin find v(trim0) at=@READ@
+meas tran trim1_pin find v(trim1) at=@READ@
+meas tran trim2_pin find v(trim2) at=@READ@
+meas tran trim3_pin find v(trim3) at=@READ@
+echo "pins $&trim0_pin $&trim1_pin $&trim2_pin $&trim3_pin"
+.endc
 .end

@@ -1,33 +1,139 @@
 * One-column slice of the macro for the margin bench
 .subckt eggbit_slice CLK CE WE A0 A1 A2 A3 D0 TRIM0 TRIM1 TRIM2 TRIM3 Q0 VDD VSS
-Xcontrol CLK CE WE A0 A1 A2 A3 CE_L GCLK PRE_B RA0 RA0B RA1 RA1B RA2 RA2B RA3 RA3B REN_B WEN_B WDRV SAE VDD VSS eggbit_control
-Xdecoder RA0 RA0B RA1 RA1B RA2 RA2B RA3 RA3B REN_B WEN_B RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10
-+ RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13
-+ WWL14 WWL15 VDD VSS eggbit_decoder
+Xcontrol CLK CE WE A0 A1 A2 A3 CE_L GCLK PRE_B RA0 RA0B RA1 RA1B RA2 RA2B RA3 RA3B REN_B TDB WEN_B WDRV SAE LIFT VDD VSS eggbit_control
+
+* ROW DECODER
+* The gates of spice/eggbit_decoder.sp, with write wordline drivers only on
+* rows 0 and 15, the rows that the search and the sample write. The other
+* write wordlines stay at VSS, where their idle drivers would hold them.
+XpreL0 RA1B RA0B PLB0 VDD VSS eggbit_nand2
+XpreL1 RA1B RA0 PLB1 VDD VSS eggbit_nand2
+XpreL2 RA1 RA0B PLB2 VDD VSS eggbit_nand2
+XpreL3 RA1 RA0 PLB3 VDD VSS eggbit_nand2
+XpreH0 RA3B RA2B PHB0 VDD VSS eggbit_nand2
+XpreH1 RA3B RA2 PHB1 VDD VSS eggbit_nand2
+XpreH2 RA3 RA2B PHB2 VDD VSS eggbit_nand2
+XpreH3 RA3 RA2 PHB3 VDD VSS eggbit_nand2
+
+XselRWL0 PLB0 PHB0 REN_B RWLS0 VDD VSS eggbit_nor3
+XbufRWL0 RWLS0 TDB RWLB0 VDD VSS eggbit_nand2
+XdrvRWL0 RWLB0 RWL0 VDD VSS eggbit_wl_driver
+XselRWL1 PLB1 PHB0 REN_B RWLS1 VDD VSS eggbit_nor3
+XbufRWL1 RWLS1 TDB RWLB1 VDD VSS eggbit_nand2
+XdrvRWL1 RWLB1 RWL1 VDD VSS eggbit_wl_driver
+XselRWL2 PLB2 PHB0 REN_B RWLS2 VDD VSS eggbit_nor3
+XbufRWL2 RWLS2 TDB RWLB2 VDD VSS eggbit_nand2
+XdrvRWL2 RWLB2 RWL2 VDD VSS eggbit_wl_driver
+XselRWL3 PLB3 PHB0 REN_B RWLS3 VDD VSS eggbit_nor3
+XbufRWL3 RWLS3 TDB RWLB3 VDD VSS eggbit_nand2
+XdrvRWL3 RWLB3 RWL3 VDD VSS eggbit_wl_driver
+XselRWL4 PLB0 PHB1 REN_B RWLS4 VDD VSS eggbit_nor3
+XbufRWL4 RWLS4 TDB RWLB4 VDD VSS eggbit_nand2
+XdrvRWL4 RWLB4 RWL4 VDD VSS eggbit_wl_driver
+XselRWL5 PLB1 PHB1 REN_B RWLS5 VDD VSS eggbit_nor3
+XbufRWL5 RWLS5 TDB RWLB5 VDD VSS eggbit_nand2
+XdrvRWL5 RWLB5 RWL5 VDD VSS eggbit_wl_driver
+XselRWL6 PLB2 PHB1 REN_B RWLS6 VDD VSS eggbit_nor3
+XbufRWL6 RWLS6 TDB RWLB6 VDD VSS eggbit_nand2
+XdrvRWL6 RWLB6 RWL6 VDD VSS eggbit_wl_driver
+XselRWL7 PLB3 PHB1 REN_B RWLS7 VDD VSS eggbit_nor3
+XbufRWL7 RWLS7 TDB RWLB7 VDD VSS eggbit_nand2
+XdrvRWL7 RWLB7 RWL7 VDD VSS eggbit_wl_driver
+XselRWL8 PLB0 PHB2 REN_B RWLS8 VDD VSS eggbit_nor3
+XbufRWL8 RWLS8 TDB RWLB8 VDD VSS eggbit_nand2
+XdrvRWL8 RWLB8 RWL8 VDD VSS eggbit_wl_driver
+XselRWL9 PLB1 PHB2 REN_B RWLS9 VDD VSS eggbit_nor3
+XbufRWL9 RWLS9 TDB RWLB9 VDD VSS eggbit_nand2
+XdrvRWL9 RWLB9 RWL9 VDD VSS eggbit_wl_driver
+XselRWL10 PLB2 PHB2 REN_B RWLS10 VDD VSS eggbit_nor3
+XbufRWL10 RWLS10 TDB RWLB10 VDD VSS eggbit_nand2
+XdrvRWL10 RWLB10 RWL10 VDD VSS eggbit_wl_driver
+XselRWL11 PLB3 PHB2 REN_B RWLS11 VDD VSS eggbit_nor3
+XbufRWL11 RWLS11 TDB RWLB11 VDD VSS eggbit_nand2
+XdrvRWL11 RWLB11 RWL11 VDD VSS eggbit_wl_driver
+XselRWL12 PLB0 PHB3 REN_B RWLS12 VDD VSS eggbit_nor3
+XbufRWL12 RWLS12 TDB RWLB12 VDD VSS eggbit_nand2
+XdrvRWL12 RWLB12 RWL12 VDD VSS eggbit_wl_driver
+XselRWL13 PLB1 PHB3 REN_B RWLS13 VDD VSS eggbit_nor3
+XbufRWL13 RWLS13 TDB RWLB13 VDD VSS eggbit_nand2
+XdrvRWL13 RWLB13 RWL13 VDD VSS eggbit_wl_driver
+XselRWL14 PLB2 PHB3 REN_B RWLS14 VDD VSS eggbit_nor3
+XbufRWL14 RWLS14 TDB RWLB14 VDD VSS eggbit_nand2
+XdrvRWL14 RWLB14 RWL14 VDD VSS eggbit_wl_driver
+XselRWL15 PLB3 PHB3 REN_B RWLS15 VDD VSS eggbit_nor3
+XbufRWL15 RWLS15 TDB RWLB15 VDD VSS eggbit_nand2
+XdrvRWL15 RWLB15 RWL15 VDD VSS eggbit_wl_driver
+
+XselWWL0 PLB0 PHB0 WEN_B WWLS0 VDD VSS eggbit_nor3
+XbufWWL0 WWLS0 WWLB0 VDD VSS eggbit_inv
+XdrvWWL0 WWLB0 WWL0 VDD VSS eggbit_wl_driver
+XselWWL15 PLB3 PHB3 WEN_B WWLS15 VDD VSS eggbit_nor3
+XbufWWL15 WWLS15 WWLB15 VDD VSS eggbit_inv
+XdrvWWL15 WWLB15 WWL15 VDD VSS eggbit_wl_driver
+
+* REFERENCE
 Xreference TRIM0 TRIM1 TRIM2 TRIM3 CE_L VREF VDD VSS eggbit_reference
+
+* COLUMN 0
 Xreg_d0 D0 GCLK DQ0 DQB0 VDD VSS eggbit_dff
 Xdriver0 DQ0 WDRV WBL0 WBLB0 VDD VSS eggbit_write_driver
 Xcolumn0 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ WBL0 WBLB0 PRE_B SAE VREF Q0 VDD VSS eggbit_column
++ WWL0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS WWL15
++ WBL0 WBLB0 PRE_B SAE LIFT VREF Q0 VDD VSS eggbit_column
 
 * VREF LOAD
-* The first stages of the other 15 comparators, on precharged bitlines
-Xload1 VREF VDD SAE LP1 LN1 VDD VSS eggbit_sense
-Xload2 VREF VDD SAE LP2 LN2 VDD VSS eggbit_sense
-Xload3 VREF VDD SAE LP3 LN3 VDD VSS eggbit_sense
-Xload4 VREF VDD SAE LP4 LN4 VDD VSS eggbit_sense
-Xload5 VREF VDD SAE LP5 LN5 VDD VSS eggbit_sense
-Xload6 VREF VDD SAE LP6 LN6 VDD VSS eggbit_sense
-Xload7 VREF VDD SAE LP7 LN7 VDD VSS eggbit_sense
-Xload8 VREF VDD SAE LP8 LN8 VDD VSS eggbit_sense
-Xload9 VREF VDD SAE LP9 LN9 VDD VSS eggbit_sense
-Xload10 VREF VDD SAE LP10 LN10 VDD VSS eggbit_sense
-Xload11 VREF VDD SAE LP11 LN11 VDD VSS eggbit_sense
-Xload12 VREF VDD SAE LP12 LN12 VDD VSS eggbit_sense
-Xload13 VREF VDD SAE LP13 LN13 VDD VSS eggbit_sense
-Xload14 VREF VDD SAE LP14 LN14 VDD VSS eggbit_sense
-Xload15 VREF VDD SAE LP15 LN15 VDD VSS eggbit_sense
+* The other 15 columns as the bus sees them: each column reference with its
+* REFC wire estimate and comparator. Their bitline inputs sit at VDD, as on a
+* stored 0, because their data moves REFC by no more than 2 mV.
+Xrefc1 PRE_B LIFT VREF REFC1 VDD VSS eggbit_refc
+Cwire_refc1 REFC1 VSS 15f
+Xsense1 REFC1 VDD SAE OUTP1 OUTN1 VDD VSS eggbit_sense
+Xrefc2 PRE_B LIFT VREF REFC2 VDD VSS eggbit_refc
+Cwire_refc2 REFC2 VSS 15f
+Xsense2 REFC2 VDD SAE OUTP2 OUTN2 VDD VSS eggbit_sense
+Xrefc3 PRE_B LIFT VREF REFC3 VDD VSS eggbit_refc
+Cwire_refc3 REFC3 VSS 15f
+Xsense3 REFC3 VDD SAE OUTP3 OUTN3 VDD VSS eggbit_sense
+Xrefc4 PRE_B LIFT VREF REFC4 VDD VSS eggbit_refc
+Cwire_refc4 REFC4 VSS 15f
+Xsense4 REFC4 VDD SAE OUTP4 OUTN4 VDD VSS eggbit_sense
+Xrefc5 PRE_B LIFT VREF REFC5 VDD VSS eggbit_refc
+Cwire_refc5 REFC5 VSS 15f
+Xsense5 REFC5 VDD SAE OUTP5 OUTN5 VDD VSS eggbit_sense
+Xrefc6 PRE_B LIFT VREF REFC6 VDD VSS eggbit_refc
+Cwire_refc6 REFC6 VSS 15f
+Xsense6 REFC6 VDD SAE OUTP6 OUTN6 VDD VSS eggbit_sense
+Xrefc7 PRE_B LIFT VREF REFC7 VDD VSS eggbit_refc
+Cwire_refc7 REFC7 VSS 15f
+Xsense7 REFC7 VDD SAE OUTP7 OUTN7 VDD VSS eggbit_sense
+Xrefc8 PRE_B LIFT VREF REFC8 VDD VSS eggbit_refc
+Cwire_refc8 REFC8 VSS 15f
+Xsense8 REFC8 VDD SAE OUTP8 OUTN8 VDD VSS eggbit_sense
+Xrefc9 PRE_B LIFT VREF REFC9 VDD VSS eggbit_refc
+Cwire_refc9 REFC9 VSS 15f
+Xsense9 REFC9 VDD SAE OUTP9 OUTN9 VDD VSS eggbit_sense
+Xrefc10 PRE_B LIFT VREF REFC10 VDD VSS eggbit_refc
+Cwire_refc10 REFC10 VSS 15f
+Xsense10 REFC10 VDD SAE OUTP10 OUTN10 VDD VSS eggbit_sense
+Xrefc11 PRE_B LIFT VREF REFC11 VDD VSS eggbit_refc
+Cwire_refc11 REFC11 VSS 15f
+Xsense11 REFC11 VDD SAE OUTP11 OUTN11 VDD VSS eggbit_sense
+Xrefc12 PRE_B LIFT VREF REFC12 VDD VSS eggbit_refc
+Cwire_refc12 REFC12 VSS 15f
+Xsense12 REFC12 VDD SAE OUTP12 OUTN12 VDD VSS eggbit_sense
+Xrefc13 PRE_B LIFT VREF REFC13 VDD VSS eggbit_refc
+Cwire_refc13 REFC13 VSS 15f
+Xsense13 REFC13 VDD SAE OUTP13 OUTN13 VDD VSS eggbit_sense
+Xrefc14 PRE_B LIFT VREF REFC14 VDD VSS eggbit_refc
+Cwire_refc14 REFC14 VSS 15f
+Xsense14 REFC14 VDD SAE OUTP14 OUTN14 VDD VSS eggbit_sense
+Xrefc15 PRE_B LIFT VREF REFC15 VDD VSS eggbit_refc
+Cwire_refc15 REFC15 VSS 15f
+Xsense15 REFC15 VDD SAE OUTP15 OUTN15 VDD VSS eggbit_sense
+
+* CONTROL LOADS
+* The other 15 precharge devices as one wide PMOS on PRE_B
+XpreLoad VDD PRE_B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6.3 ad=1.83 as=1.83 pd=13.2 ps=13.2
 
 * WORDLINE LOADS
 * The other 15 cells of each row as one wide read device on RWL and one wide
@@ -49,20 +155,6 @@ XrwlLoad13 VSS RWL13 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=6.3 ad=1.83 as=1.83 p
 XrwlLoad14 VSS RWL14 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=6.3 ad=1.83 as=1.83 pd=13.2 ps=13.2
 XrwlLoad15 VSS RWL15 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=6.3 ad=1.83 as=1.83 pd=13.2 ps=13.2
 XwwlLoad0 VSS WWL0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
-XwwlLoad1 VSS WWL1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
-XwwlLoad2 VSS WWL2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
-XwwlLoad3 VSS WWL3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
-XwwlLoad4 VSS WWL4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
-XwwlLoad5 VSS WWL5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
-XwwlLoad6 VSS WWL6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
-XwwlLoad7 VSS WWL7 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
-XwwlLoad8 VSS WWL8 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
-XwwlLoad9 VSS WWL9 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
-XwwlLoad10 VSS WWL10 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
-XwwlLoad11 VSS WWL11 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
-XwwlLoad12 VSS WWL12 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
-XwwlLoad13 VSS WWL13 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
-XwwlLoad14 VSS WWL14 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
 XwwlLoad15 VSS WWL15 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
 Cwire_rwl0 RWL0 VSS 13f
 Cwire_rwl1 RWL1 VSS 13f
@@ -80,4 +172,6 @@ Cwire_rwl12 RWL12 VSS 13f
 Cwire_rwl13 RWL13 VSS 13f
 Cwire_rwl14 RWL14 VSS 13f
 Cwire_rwl15 RWL15 VSS 13f
+Cwire_wwl0 WWL0 VSS 13f
+Cwire_wwl15 WWL15 VSS 13f
 .ends

@@ -21,23 +21,56 @@ Rtrim3 trim3_drive trim3 1k
 Xdut trim0 trim1 trim2 trim3 en vref vdd 0 eggbit_reference
 
 * VREF LOAD
-* 16 comparators in reset, SAE low, the other input on a precharged RBL.
-Xload0 vref vdd_load 0 load_p0 load_n0 vdd_load 0 eggbit_sense
-Xload1 vref vdd_load 0 load_p1 load_n1 vdd_load 0 eggbit_sense
-Xload2 vref vdd_load 0 load_p2 load_n2 vdd_load 0 eggbit_sense
-Xload3 vref vdd_load 0 load_p3 load_n3 vdd_load 0 eggbit_sense
-Xload4 vref vdd_load 0 load_p4 load_n4 vdd_load 0 eggbit_sense
-Xload5 vref vdd_load 0 load_p5 load_n5 vdd_load 0 eggbit_sense
-Xload6 vref vdd_load 0 load_p6 load_n6 vdd_load 0 eggbit_sense
-Xload7 vref vdd_load 0 load_p7 load_n7 vdd_load 0 eggbit_sense
-Xload8 vref vdd_load 0 load_p8 load_n8 vdd_load 0 eggbit_sense
-Xload9 vref vdd_load 0 load_p9 load_n9 vdd_load 0 eggbit_sense
-Xload10 vref vdd_load 0 load_p10 load_n10 vdd_load 0 eggbit_sense
-Xload11 vref vdd_load 0 load_p11 load_n11 vdd_load 0 eggbit_sense
-Xload12 vref vdd_load 0 load_p12 load_n12 vdd_load 0 eggbit_sense
-Xload13 vref vdd_load 0 load_p13 load_n13 vdd_load 0 eggbit_sense
-Xload14 vref vdd_load 0 load_p14 load_n14 vdd_load 0 eggbit_sense
-Xload15 vref vdd_load 0 load_p15 load_n15 vdd_load 0 eggbit_sense
+* 16 column references sampling the bus (PRE_B low), each REFC carrying its
+* wire and a comparator in reset, the other input on a precharged RBL.
+Xrefc0 0 0 vref refc0 vdd_load 0 eggbit_refc
+Cwire_refc0 refc0 0 15f
+Xload0 refc0 vdd_load 0 load_p0 load_n0 vdd_load 0 eggbit_sense
+Xrefc1 0 0 vref refc1 vdd_load 0 eggbit_refc
+Cwire_refc1 refc1 0 15f
+Xload1 refc1 vdd_load 0 load_p1 load_n1 vdd_load 0 eggbit_sense
+Xrefc2 0 0 vref refc2 vdd_load 0 eggbit_refc
+Cwire_refc2 refc2 0 15f
+Xload2 refc2 vdd_load 0 load_p2 load_n2 vdd_load 0 eggbit_sense
+Xrefc3 0 0 vref refc3 vdd_load 0 eggbit_refc
+Cwire_refc3 refc3 0 15f
+Xload3 refc3 vdd_load 0 load_p3 load_n3 vdd_load 0 eggbit_sense
+Xrefc4 0 0 vref refc4 vdd_load 0 eggbit_refc
+Cwire_refc4 refc4 0 15f
+Xload4 refc4 vdd_load 0 load_p4 load_n4 vdd_load 0 eggbit_sense
+Xrefc5 0 0 vref refc5 vdd_load 0 eggbit_refc
+Cwire_refc5 refc5 0 15f
+Xload5 refc5 vdd_load 0 load_p5 load_n5 vdd_load 0 eggbit_sense
+Xrefc6 0 0 vref refc6 vdd_load 0 eggbit_refc
+Cwire_refc6 refc6 0 15f
+Xload6 refc6 vdd_load 0 load_p6 load_n6 vdd_load 0 eggbit_sense
+Xrefc7 0 0 vref refc7 vdd_load 0 eggbit_refc
+Cwire_refc7 refc7 0 15f
+Xload7 refc7 vdd_load 0 load_p7 load_n7 vdd_load 0 eggbit_sense
+Xrefc8 0 0 vref refc8 vdd_load 0 eggbit_refc
+Cwire_refc8 refc8 0 15f
+Xload8 refc8 vdd_load 0 load_p8 load_n8 vdd_load 0 eggbit_sense
+Xrefc9 0 0 vref refc9 vdd_load 0 eggbit_refc
+Cwire_refc9 refc9 0 15f
+Xload9 refc9 vdd_load 0 load_p9 load_n9 vdd_load 0 eggbit_sense
+Xrefc10 0 0 vref refc10 vdd_load 0 eggbit_refc
+Cwire_refc10 refc10 0 15f
+Xload10 refc10 vdd_load 0 load_p10 load_n10 vdd_load 0 eggbit_sense
+Xrefc11 0 0 vref refc11 vdd_load 0 eggbit_refc
+Cwire_refc11 refc11 0 15f
+Xload11 refc11 vdd_load 0 load_p11 load_n11 vdd_load 0 eggbit_sense
+Xrefc12 0 0 vref refc12 vdd_load 0 eggbit_refc
+Cwire_refc12 refc12 0 15f
+Xload12 refc12 vdd_load 0 load_p12 load_n12 vdd_load 0 eggbit_sense
+Xrefc13 0 0 vref refc13 vdd_load 0 eggbit_refc
+Cwire_refc13 refc13 0 15f
+Xload13 refc13 vdd_load 0 load_p13 load_n13 vdd_load 0 eggbit_sense
+Xrefc14 0 0 vref refc14 vdd_load 0 eggbit_refc
+Cwire_refc14 refc14 0 15f
+Xload14 refc14 vdd_load 0 load_p14 load_n14 vdd_load 0 eggbit_sense
+Xrefc15 0 0 vref refc15 vdd_load 0 eggbit_refc
+Cwire_refc15 refc15 0 15f
+Xload15 refc15 vdd_load 0 load_p15 load_n15 vdd_load 0 eggbit_sense
 * VREF route across 16 columns, about 100 um of metal 2
 Cwire vref 0 20f
 

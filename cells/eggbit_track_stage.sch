@@ -12,9 +12,11 @@ C {iopin.sym} -700 120 0 0 {name=p5 lab=VSS}
 T {PRECHARGE} -600 -400 0 0 0.3 0.3 {}
 T {as the column's precharge} -560 -330 0 0 0.2 0.2 {}
 T {READ STACK COPIES} -300 -400 0 0 0.3 0.3 {}
-T {twelve copies of the cell's read stack, storage gates at VDD, against a
-small load: the node reaches the detector's threshold when a bitline has
-fallen about 200 mV at ss, 1.35 V, 0 C} -300 -370 0 0 0.2 0.2 {}
+T {twelve copies of the cell's read stack; six conduct (storage gate at VDD)
+and six hold their storage gate at VSS as a stored 0 does, so IN and X keep
+their loads. Six set the read wordline's on time for a bitline swing near
+180 mV at ss, 1.35 V, 0 C, with the wordline ending through two gates after
+the trip} -300 -370 0 0 0.2 0.2 {}
 T {WORDLINE LOAD} -300 300 0 0 0.3 0.3 {}
 T {four more read-device gates, so IN carries a read wordline's 16} -300 330 0 0 0.2 0.2 {}
 T {BITLINE LOAD} 1000 -400 0 0 0.3 0.3 {}
@@ -126,7 +128,7 @@ C {lab_pin.sym} 320 -200 0 1 {name=bM14 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M15 W=0.42 L=2 nf=1 mult=1
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 -100 0 0 {name=gM15 lab=VDD}
+C {lab_pin.sym} 280 -100 0 0 {name=gM15 lab=VSS}
 C {lab_pin.sym} 320 -130 0 1 {name=dM15 lab=N7}
 C {lab_pin.sym} 320 -70 0 1 {name=sM15 lab=VSS}
 C {lab_pin.sym} 320 -100 0 1 {name=bM15 lab=VSS}
@@ -140,7 +142,7 @@ C {lab_pin.sym} 420 -200 0 1 {name=bM16 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M17 W=0.42 L=2 nf=1 mult=1
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -100 0 0 {name=gM17 lab=VDD}
+C {lab_pin.sym} 380 -100 0 0 {name=gM17 lab=VSS}
 C {lab_pin.sym} 420 -130 0 1 {name=dM17 lab=N8}
 C {lab_pin.sym} 420 -70 0 1 {name=sM17 lab=VSS}
 C {lab_pin.sym} 420 -100 0 1 {name=bM17 lab=VSS}
@@ -154,7 +156,7 @@ C {lab_pin.sym} 520 -200 0 1 {name=bM18 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=M19 W=0.42 L=2 nf=1 mult=1
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 -100 0 0 {name=gM19 lab=VDD}
+C {lab_pin.sym} 480 -100 0 0 {name=gM19 lab=VSS}
 C {lab_pin.sym} 520 -130 0 1 {name=dM19 lab=N9}
 C {lab_pin.sym} 520 -70 0 1 {name=sM19 lab=VSS}
 C {lab_pin.sym} 520 -100 0 1 {name=bM19 lab=VSS}
@@ -168,7 +170,7 @@ C {lab_pin.sym} 620 -200 0 1 {name=bM20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M21 W=0.42 L=2 nf=1 mult=1
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 -100 0 0 {name=gM21 lab=VDD}
+C {lab_pin.sym} 580 -100 0 0 {name=gM21 lab=VSS}
 C {lab_pin.sym} 620 -130 0 1 {name=dM21 lab=N10}
 C {lab_pin.sym} 620 -70 0 1 {name=sM21 lab=VSS}
 C {lab_pin.sym} 620 -100 0 1 {name=bM21 lab=VSS}
@@ -182,7 +184,7 @@ C {lab_pin.sym} 720 -200 0 1 {name=bM22 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=M23 W=0.42 L=2 nf=1 mult=1
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 680 -100 0 0 {name=gM23 lab=VDD}
+C {lab_pin.sym} 680 -100 0 0 {name=gM23 lab=VSS}
 C {lab_pin.sym} 720 -130 0 1 {name=dM23 lab=N11}
 C {lab_pin.sym} 720 -70 0 1 {name=sM23 lab=VSS}
 C {lab_pin.sym} 720 -100 0 1 {name=bM23 lab=VSS}
@@ -196,7 +198,7 @@ C {lab_pin.sym} 820 -200 0 1 {name=bM24 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M25 W=0.42 L=2 nf=1 mult=1
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'"
 nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 -100 0 0 {name=gM25 lab=VDD}
+C {lab_pin.sym} 780 -100 0 0 {name=gM25 lab=VSS}
 C {lab_pin.sym} 820 -130 0 1 {name=dM25 lab=N12}
 C {lab_pin.sym} 820 -70 0 1 {name=sM25 lab=VSS}
 C {lab_pin.sym} 820 -100 0 1 {name=bM25 lab=VSS}

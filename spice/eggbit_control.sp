@@ -1,6 +1,6 @@
 * Control: clock gate, input registers, precharge, wordline enables, tracking SAE
 .subckt eggbit_control CLK CE WE A0 A1 A2 A3 CE_L GCLK PRE_B RA0 RA0B RA1 RA1B RA2 RA2B RA3 RA3B
-+ REN_B WEN_B WDRV SAE VDD VSS
++ REN_B TDB WEN_B WDRV SAE LIFT VDD VSS
 
 * CLOCK GATE
 * CE is latched while CLK is low, so GCLK never carries a partial pulse.
@@ -40,17 +40,32 @@ Xwe_inv WEN_N WDRV VDD VSS eggbit_wl_driver
 Xwe_out WDRV WEN_B VDD VSS eggbit_inv
 
 * READ ENABLE
-* The read wordline drops once SAE fires, which limits the bitline swing.
-Xre_nor WLEN_B WE_Q SAE REN VDD VSS eggbit_nor3
+Xre_nor WLEN_B WE_Q VSS REN VDD VSS eggbit_nor3
 Xre_inv REN REN_B VDD VSS eggbit_inv
 
-* TRACKING SAE
-* A dummy row driver, loaded like a read wordline, starts a stage that
-* discharges through copies of the read stack into a bitline-like load.
+* TRACKING
+* A dummy row, gated and loaded like a read wordline, starts a stage that
+* discharges through copies of the read stack into a bitline-like load. When
+* it trips, TDB ends every read wordline through the rows' last two stages,
+* so the bitlines are static before SAE.
 Xdummy_sel VSS VSS REN_B DUMMY_S VDD VSS eggbit_nor3
-Xdummy_buf DUMMY_S DUMMY_B VDD VSS eggbit_inv
+Xdummy_buf DUMMY_S TDB DUMMY_B VDD VSS eggbit_nand2
 Xdummy_drv DUMMY_B DUMMY_RWL VDD VSS eggbit_wl_driver
 Xtrack1 DUMMY_RWL PRE_B TRACK1 VDD VSS eggbit_track_stage
-Xsae_inv TRACK1 SAE_N VDD VSS eggbit_inv
+Xtd_drv TRACK1 TDB VDD VSS eggbit_wl_driver
+
+* SENSE ENABLE
+* SAE waits for the dummy wordline, which falls through the same gates as the
+* read wordlines, to have fallen.
+Xsae_nor TDB DUMMY_RWL VSS SAE_P VDD VSS eggbit_nor3
+Xsae_inv SAE_P SAE_N VDD VSS eggbit_inv
 Xsae_buf SAE_N SAE VDD VSS eggbit_wl_driver
+
+* REFC LIFT
+* The lift line rises with the read wordlines through the same gates and holds
+* until the clock falls, so each REFC keeps its lift through the decision
+* while the bitlines lose theirs as the read wordline falls.
+Xlift_sel VSS VSS REN_B LIFT_S VDD VSS eggbit_nor3
+Xlift_buf LIFT_S VDD LIFT_B VDD VSS eggbit_nand2
+Xlift_drv LIFT_B LIFT VDD VSS eggbit_wl_driver
 .ends

@@ -22,8 +22,8 @@ proc start {name title} {
 }
 
 # DECODER
-set out [start eggbit_decoder.sp "Row decoder: 2-to-4 NAND predecoders, NOR3 row gates with the enables, two-inverter drivers"]
-puts $out ".subckt eggbit_decoder RA0 RA0B RA1 RA1B RA2 RA2B RA3 RA3B REN_B WEN_B [names RWL 16] [names WWL 16] VDD VSS"
+set out [start eggbit_decoder.sp "Row decoder: 2-to-4 NAND predecoders, NOR3 row gates with the enables, drivers"]
+puts $out ".subckt eggbit_decoder RA0 RA0B RA1 RA1B RA2 RA2B RA3 RA3B REN_B TDB WEN_B [names RWL 16] [names WWL 16] VDD VSS"
 puts $out "\n* PREDECODERS"
 foreach {group high low} {L RA1 RA0 H RA3 RA2} {
   foreach code [range 4] {
@@ -36,7 +36,12 @@ foreach {port enable} {RWL REN_B WWL WEN_B} {
   puts $out "\n* $port ROWS"
   foreach row [range 16] {
     puts $out "Xsel$port$row PLB[expr {$row % 4}] PHB[expr {$row / 4}] $enable ${port}S$row VDD VSS eggbit_nor3"
-    puts $out "Xbuf$port$row ${port}S$row ${port}B$row VDD VSS eggbit_inv"
+    # A read wordline ends through its last two stages when TDB falls.
+    if {$port eq "RWL"} {
+      puts $out "Xbuf$port$row ${port}S$row TDB ${port}B$row VDD VSS eggbit_nand2"
+    } else {
+      puts $out "Xbuf$port$row ${port}S$row ${port}B$row VDD VSS eggbit_inv"
+    }
     puts $out "Xdrv$port$row ${port}B$row $port$row VDD VSS eggbit_wl_driver"
   }
 }
@@ -45,19 +50,22 @@ close $out
 
 # COLUMN
 # Wire loads are estimates until the column is drawn: about 75 um of read
-# bitline and 50 um of each write bitline at 0.2 fF/um.
-set out [start eggbit_column.sp "One column: 16 bitcells, RBL precharge, double-tail comparator, output latch"]
-puts $out ".subckt eggbit_column [names RWL 16] [names WWL 16] WBL WBLB PRE_B SAE VREF Q VDD VSS"
+# bitline and 50 um of each write bitline at 0.2 fF/um. REFC runs beside RBL
+# over the same length.
+set out [start eggbit_column.sp "One column: 16 bitcells, RBL precharge, column reference, double-tail comparator, output latch"]
+puts $out ".subckt eggbit_column [names RWL 16] [names WWL 16] WBL WBLB PRE_B SAE LIFT VREF Q VDD VSS"
 puts $out "\n* CELLS"
 foreach row [range 16] {
   puts $out "Xcell$row WWL$row RWL$row WBL WBLB RBL VDD VSS eggbit_bitcell"
 }
 puts $out "\n* SENSE PATH"
 puts $out "Xprecharge PRE_B RBL VDD eggbit_precharge"
-puts $out "Xsense VREF RBL SAE OUTP OUTN VDD VSS eggbit_sense"
+puts $out "Xrefc PRE_B LIFT VREF REFC VDD VSS eggbit_refc"
+puts $out "Xsense REFC RBL SAE OUTP OUTN VDD VSS eggbit_sense"
 puts $out "Xlatch OUTP OUTN Q VDD VSS eggbit_sense_latch"
 puts $out "\n* WIRE ESTIMATES"
 puts $out "Cwire_rbl RBL VSS 15f"
+puts $out "Cwire_refc REFC VSS 15f"
 puts $out "Cwire_wbl WBL VSS 10f"
 puts $out "Cwire_wblb WBLB VSS 10f"
 puts $out ".ends"
@@ -68,8 +76,8 @@ close $out
 set out [start eggbit_macro.sp "Eggbit macro: 16 words of 16 bits"]
 puts $out ".subckt eggbit_macro CLK CE WE [names A 4] [names D 16] [names TRIM 4] [names Q 16] VDD VSS"
 puts $out "\n* CONTROL AND DECODER"
-puts $out "Xcontrol CLK CE WE A0 A1 A2 A3 CE_L GCLK PRE_B RA0 RA0B RA1 RA1B RA2 RA2B RA3 RA3B REN_B WEN_B WDRV SAE VDD VSS eggbit_control"
-puts $out "Xdecoder RA0 RA0B RA1 RA1B RA2 RA2B RA3 RA3B REN_B WEN_B [names RWL 16] [names WWL 16] VDD VSS eggbit_decoder"
+puts $out "Xcontrol CLK CE WE A0 A1 A2 A3 CE_L GCLK PRE_B RA0 RA0B RA1 RA1B RA2 RA2B RA3 RA3B REN_B TDB WEN_B WDRV SAE LIFT VDD VSS eggbit_control"
+puts $out "Xdecoder RA0 RA0B RA1 RA1B RA2 RA2B RA3 RA3B REN_B TDB WEN_B [names RWL 16] [names WWL 16] VDD VSS eggbit_decoder"
 puts $out "\n* REFERENCE"
 puts $out "Xreference TRIM0 TRIM1 TRIM2 TRIM3 CE_L VREF VDD VSS eggbit_reference"
 puts $out "\n* DATA REGISTERS AND WRITE DRIVERS"
@@ -79,7 +87,7 @@ foreach bit [range 16] {
 }
 puts $out "\n* COLUMNS"
 foreach bit [range 16] {
-  puts $out "Xcolumn$bit [names RWL 16] [names WWL 16] WBL$bit WBLB$bit PRE_B SAE VREF Q$bit VDD VSS eggbit_column"
+  puts $out "Xcolumn$bit [names RWL 16] [names WWL 16] WBL$bit WBLB$bit PRE_B SAE LIFT VREF Q$bit VDD VSS eggbit_column"
 }
 puts $out "\n* WORDLINE WIRE ESTIMATES"
 foreach row [range 16] {

@@ -96,7 +96,11 @@ module eggbit_tester (
     trim_in = CENTRE;
     probe   = 1'b0;
 
-`ifdef TRIM_BENCH
+`ifdef SLICE_BENCH
+    // the margin bench ends its search run here
+    search_and_program;
+    report_search;
+`elsif TRIM_BENCH
     // rows 0 and 15 still hold the search's zeros and ones
     search_and_program;
     cycle(1'b1, 1'b1, 1, 16'h0000);

@@ -1,0 +1,9 @@
+* the second column has the larger coupling and mismatch
+c1 b/REFC b/RBL 0.3f
+c2 b/REFC a/RBL 0.02f
+c3 b/RBL 0 10f
+c4 b/REFC 0 9.5f
+c5 a/REFC a/RBL 0.1f
+c6 a/REFC b/RBL 0.01f
+c7 a/RBL 0 10f
+c8 a/REFC 0 10f
