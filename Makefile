@@ -6,13 +6,15 @@ CELLS      := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS    := $(wildcard signoff/*.toml)
-CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+# The crossings configuration adds corners that only a run by hand visits.
+CONFIGS    := $(filter-out %.limits.toml signoff/eggbit_crossings.toml,$(CONFIGS))
 # Each whole-macro ngspice run holds about 3 GB (seen in the tt runs of macro,
-# access and trim), so seven at once fit in 24 GiB (seven copies of the macro
-# deck left 3.2 GB free); with eight, runs were killed.
-JOBS       ?= 7
+# access and trim) and the access runs on the extracted column up to 3.4 GB.
+# Seven copies of the macro deck left 3.2 GB of 24 GiB free and eight were
+# killed, so six run at once.
+JOBS       ?= 6
 
-.PHONY: all netlist rtl macro trim mc test pytest signoff untrimmed pending clean column
+.PHONY: all netlist rtl macro trim mc corners test pytest signoff untrimmed pending clean column
 
 all: netlist rtl
 
@@ -68,10 +70,33 @@ mc: netlist rtl
 	signoff sim signoff/eggbit.toml margin --corner tt --at vdd=1.2 --at temp=27 --samples $(MC_SAMPLES) -j $(JOBS) \
 	  --out build/mc/tt_1v2 | tee build/mc/tt_1v2.txt
 
+# The access and macro benches at ss, tt and ff devices, 1.35 and 1.95 V, and
+# 0 and 85 C. Each run keeps its folder and printout under build/corners/,
+# named BENCH_DEVICE_SUPPLY_TEMPERATURE (access_ss_1v35_85c). A run that fails
+# does not stop the others: its printout ends with signoff's exit status, and
+# scripts/shmoo.tcl marks its cell and exits non-zero after the whole table.
+# The table is kept in build/corners/shmoo.md, and doc/shmoo.md carries it
+# with its notes.
+SHMOO_RUNS = $(foreach bench,access macro,$(foreach device,ss tt ff,$(foreach supply,1v35 1v95,$(foreach temperature,0c 85c,build/corners/$(bench)_$(device)_$(supply)_$(temperature).txt))))
+corners: netlist rtl build/layout/eggbit_column.gds
+	@mkdir -p build/corners
+	rm -f $(SHMOO_RUNS)
+	$(MAKE) -j $(JOBS) $(SHMOO_RUNS)
+	tclsh scripts/shmoo.tcl build/corners | tee build/corners/shmoo.md
+
+# The devices take the configuration's corners, whose resistors and capacitors
+# go with them (high at ss_cold, low at ff_hot).
+build/corners/%.txt:
+	@mkdir -p build/corners
+	IFS=_ read -r bench device supply temperature <<< "$*"; \
+	case $$device in ss) corner=ss_cold ;; ff) corner=ff_hot ;; *) corner=$$device ;; esac; \
+	signoff sim signoff/eggbit.toml $$bench --corner $$corner --at vdd=$${supply/v/.} --at temp=$${temperature%c} \
+	  --out build/corners/$* > $@ 2>&1 || echo "signoff sim exited with status $$?" >> $@
+
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist rtl build/layout/eggbit_column.gds build/netlist/eggbit_column.spice
+signoff: netlist rtl $(COLUMN_BUILT)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) | tee build/signoff-$$(basename $$config .toml).txt; \
@@ -80,15 +105,8 @@ signoff: netlist rtl build/layout/eggbit_column.gds build/netlist/eggbit_column.
 	done
 
 # COLUMN LAYOUT
-# The schematic column carries estimated wire loads, which the drawn column
-# replaces, so LVS reads it without them.
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-COLUMN_BUILT := build/layout/eggbit_column.gds build/netlist/eggbit_column.spice
-
-build/netlist/eggbit_column.spice: spice/eggbit_column.sp
-	@mkdir -p build/netlist
-	grep -v '^Cwire_' $< > $@
-	@grep -q '^\.subckt eggbit_column ' $@ || { echo "netlist: $@ has no .subckt eggbit_column"; rm -f $@; exit 1; }
+COLUMN_BUILT := build/layout/eggbit_column.gds
 
 build/layout/eggbit_column.gds: layout/eggbit_column.tcl
 	@mkdir -p build/layout

@@ -107,8 +107,13 @@ Xdummy_drv dummy_b dummy_rwl vdd 0 eggbit_wl_driver
 Xtrack dummy_rwl pre_b track1 vdd 0 eggbit_track_stage
 Xtd_drv track1 tdb vdd 0 eggbit_wl_driver
 Xsae_nor tdb dummy_rwl 0 sae_p vdd 0 eggbit_nor3
-Xsae_inv sae_p sae_n vdd 0 eggbit_inv
-Xsae_buf sae_n sae vdd 0 eggbit_wl_driver
+* Four SAE drivers, as in the control
+Xsae_inv1 sae_p sae_n vdd 0 eggbit_inv
+Xsae_inv2 sae_p sae_n vdd 0 eggbit_inv
+Xsae_buf1 sae_n sae vdd 0 eggbit_wl_driver
+Xsae_buf2 sae_n sae vdd 0 eggbit_wl_driver
+Xsae_buf3 sae_n sae vdd 0 eggbit_wl_driver
+Xsae_buf4 sae_n sae vdd 0 eggbit_wl_driver
 Xlift_sel 0 0 ren_b lift_s vdd 0 eggbit_nor3
 Xlift_buf lift_s vdd lift_b vdd 0 eggbit_nand2
 Xlift_drv lift_b lift vdd 0 eggbit_wl_driver
@@ -197,22 +202,13 @@ Xcolumn rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl1
 Cq q 0 20f
 
 * SAE LOAD
-* The other 15 comparators of the macro, their inputs at VDD
-Xsae_load1 vdd vdd sae load_p1 load_n1 vdd 0 eggbit_sense
-Xsae_load2 vdd vdd sae load_p2 load_n2 vdd 0 eggbit_sense
-Xsae_load3 vdd vdd sae load_p3 load_n3 vdd 0 eggbit_sense
-Xsae_load4 vdd vdd sae load_p4 load_n4 vdd 0 eggbit_sense
-Xsae_load5 vdd vdd sae load_p5 load_n5 vdd 0 eggbit_sense
-Xsae_load6 vdd vdd sae load_p6 load_n6 vdd 0 eggbit_sense
-Xsae_load7 vdd vdd sae load_p7 load_n7 vdd 0 eggbit_sense
-Xsae_load8 vdd vdd sae load_p8 load_n8 vdd 0 eggbit_sense
-Xsae_load9 vdd vdd sae load_p9 load_n9 vdd 0 eggbit_sense
-Xsae_load10 vdd vdd sae load_p10 load_n10 vdd 0 eggbit_sense
-Xsae_load11 vdd vdd sae load_p11 load_n11 vdd 0 eggbit_sense
-Xsae_load12 vdd vdd sae load_p12 load_n12 vdd 0 eggbit_sense
-Xsae_load13 vdd vdd sae load_p13 load_n13 vdd 0 eggbit_sense
-Xsae_load14 vdd vdd sae load_p14 load_n14 vdd 0 eggbit_sense
-Xsae_load15 vdd vdd sae load_p15 load_n15 vdd 0 eggbit_sense
+* The SAE gates of the other 15 comparators, each type as one wide device
+* with its channel at the rail: per comparator 3.36 um of pFET at 0.15 um (two
+* resets and the SAEB inverter), 0.84 um of nFET at 0.15 um and the 1 um tail
+* at 0.5 um.
+XsaeLoadP vdd sae vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=50.4 ad=14.6 as=14.6 pd=101.4 ps=101.4
+XsaeLoadN 0 sae 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 ad=3.65 as=3.65 pd=25.8 ps=25.8
+XsaeLoadTail 0 sae 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=15 ad=4.35 as=4.35 pd=30.6 ps=30.6
 
 * TDB LOAD
 * The other 14 read rows' last gates, each a NAND2 input

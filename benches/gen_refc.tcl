@@ -14,7 +14,7 @@ put ""
 put "* CLOCKS"
 put "* 25 MHz. PRE_B is low for the first 20 ns of each cycle; the read wordline and"
 put "* the lift line rise 2 ns into the high phase and SAE 1.5 ns later. Each comes"
-put "* through a wordline driver, as in the macro. Row r is read in cycle r + 1."
+put "* through wordline drivers as in the macro, four for SAE. Row r is read in cycle r + 1."
 put ".param period=40n"
 put "Vpre pre_drive 0 pulse(0 {vdd} 0 100p 100p 19.9n {period})"
 put "Xpre_driver pre_drive pre_b vdd 0 eggbit_wl_driver"
@@ -23,7 +23,9 @@ put "Vlift lift_drive 0 pulse({vdd} 0 22n 200p 200p 3n {period})"
 put "Xlift_driver lift_drive lift vdd 0 eggbit_wl_driver"
 put "Clift_wire lift 0 13f"
 put "Vsae sae_drive 0 pulse({vdd} 0 23.5n 100p 100p 16.4n {period})"
-put "Xsae_driver sae_drive sae vdd 0 eggbit_wl_driver"
+foreach driver {1 2 3 4} {
+    put "Xsae_driver$driver sae_drive sae vdd 0 eggbit_wl_driver"
+}
 put "Csae_wire sae 0 30f"
 for {set row 0} {$row < $rows} {incr row} {
     set start [expr {($row + 1) * 40 + 22}]

@@ -82,54 +82,13 @@ Xcolumn0 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL
 + WBL0 WBLB0 PRE_B SAE LIFT VREF Q0 VDD VSS eggbit_column
 
 * VREF LOAD
-* The other 15 columns as the bus sees them: each column reference with its
-* REFC wire estimate and comparator. Their bitline inputs sit at VDD, as on a
-* stored 0, because their data moves REFC by no more than 2 mV.
-Xrefc1 PRE_B LIFT VREF REFC1 VDD VSS eggbit_refc
-Cwire_refc1 REFC1 VSS 15f
-Xsense1 REFC1 VDD SAE OUTP1 OUTN1 VDD VSS eggbit_sense
-Xrefc2 PRE_B LIFT VREF REFC2 VDD VSS eggbit_refc
-Cwire_refc2 REFC2 VSS 15f
-Xsense2 REFC2 VDD SAE OUTP2 OUTN2 VDD VSS eggbit_sense
-Xrefc3 PRE_B LIFT VREF REFC3 VDD VSS eggbit_refc
-Cwire_refc3 REFC3 VSS 15f
-Xsense3 REFC3 VDD SAE OUTP3 OUTN3 VDD VSS eggbit_sense
-Xrefc4 PRE_B LIFT VREF REFC4 VDD VSS eggbit_refc
-Cwire_refc4 REFC4 VSS 15f
-Xsense4 REFC4 VDD SAE OUTP4 OUTN4 VDD VSS eggbit_sense
-Xrefc5 PRE_B LIFT VREF REFC5 VDD VSS eggbit_refc
-Cwire_refc5 REFC5 VSS 15f
-Xsense5 REFC5 VDD SAE OUTP5 OUTN5 VDD VSS eggbit_sense
-Xrefc6 PRE_B LIFT VREF REFC6 VDD VSS eggbit_refc
-Cwire_refc6 REFC6 VSS 15f
-Xsense6 REFC6 VDD SAE OUTP6 OUTN6 VDD VSS eggbit_sense
-Xrefc7 PRE_B LIFT VREF REFC7 VDD VSS eggbit_refc
-Cwire_refc7 REFC7 VSS 15f
-Xsense7 REFC7 VDD SAE OUTP7 OUTN7 VDD VSS eggbit_sense
-Xrefc8 PRE_B LIFT VREF REFC8 VDD VSS eggbit_refc
-Cwire_refc8 REFC8 VSS 15f
-Xsense8 REFC8 VDD SAE OUTP8 OUTN8 VDD VSS eggbit_sense
-Xrefc9 PRE_B LIFT VREF REFC9 VDD VSS eggbit_refc
-Cwire_refc9 REFC9 VSS 15f
-Xsense9 REFC9 VDD SAE OUTP9 OUTN9 VDD VSS eggbit_sense
-Xrefc10 PRE_B LIFT VREF REFC10 VDD VSS eggbit_refc
-Cwire_refc10 REFC10 VSS 15f
-Xsense10 REFC10 VDD SAE OUTP10 OUTN10 VDD VSS eggbit_sense
-Xrefc11 PRE_B LIFT VREF REFC11 VDD VSS eggbit_refc
-Cwire_refc11 REFC11 VSS 15f
-Xsense11 REFC11 VDD SAE OUTP11 OUTN11 VDD VSS eggbit_sense
-Xrefc12 PRE_B LIFT VREF REFC12 VDD VSS eggbit_refc
-Cwire_refc12 REFC12 VSS 15f
-Xsense12 REFC12 VDD SAE OUTP12 OUTN12 VDD VSS eggbit_sense
-Xrefc13 PRE_B LIFT VREF REFC13 VDD VSS eggbit_refc
-Cwire_refc13 REFC13 VSS 15f
-Xsense13 REFC13 VDD SAE OUTP13 OUTN13 VDD VSS eggbit_sense
-Xrefc14 PRE_B LIFT VREF REFC14 VDD VSS eggbit_refc
-Cwire_refc14 REFC14 VSS 15f
-Xsense14 REFC14 VDD SAE OUTP14 OUTN14 VDD VSS eggbit_sense
-Xrefc15 PRE_B LIFT VREF REFC15 VDD VSS eggbit_refc
-Cwire_refc15 REFC15 VSS 15f
-Xsense15 REFC15 VDD SAE OUTP15 OUTN15 VDD VSS eggbit_sense
+* The other 15 columns as the bus sees them: a column reference and a
+* comparator whose devices are each 15 wide (the margin script copies them
+* from the leaf cells), which halved a sample's CPU time against 15 copies.
+* Their REFC wiring is 15 fF a column (make column extracts 14.8 fF on REFC).
+Xrefc_other PRE_B LIFT VREF REFC_OTHER VDD VSS eggbit_refc_x15
+Cwire_refc_other REFC_OTHER VSS 225f
+Xsense_other REFC_OTHER VDD SAE OUTP_OTHER OUTN_OTHER VDD VSS eggbit_sense_x15
 
 * CONTROL LOADS
 * The other 15 precharge devices as one wide PMOS on PRE_B

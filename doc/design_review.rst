@@ -87,3 +87,119 @@ in ``signoff/pending``.
      - ``macro`` bench (rows function_tt and function), 48 checked reads; the
        tester against a behavioural memory with that alias
        (``tests/test_tester.py``) counts 128 wrong bits.
+
+A second reading followed the first cut: its netlists, decks and scripts were
+read, its CI was run again, and a copy of the sense bench was run with all 16
+bitlines near the shared reference. The revised sense path was then read once
+more against the specification by hand calculation, and the work orders that
+followed were read against the plan and the locked limits. The table below
+keeps those findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The shared reference was slammed by the comparators. The input devices'
+       gate capacitance coupled each tail's swing into VREF, which fell about
+       190 mV at each decision and rose at each reset at ss_cold, and stood
+       40 mV higher while a row of ones was read than while a row of zeros was
+       read. The window reached code 0 and the reference missed the midpoint by
+       37 to 75 mV.
+     - high
+     - Each column samples the bus onto its own REFC (cell ``eggbit_refc``)
+       through a copy of the precharge device and isolates it at the rising
+       edge. REFC carries 16 copies of the read stack, so its capacitance
+       matches RBL's at every corner, and the kicks stay common-mode.
+     - ``refc`` bench (REFC against the data of the other 15 columns, at
+       ss_cold and at ff_hot with 1.35 V); ``trim`` bench (window edges and
+       both levels at every corner); row reference_error.
+   * - Code 15 lay below the stored-0 level. The precharge and wordline kicks
+       lift a stored-0 RBL 16 to 25 mV above VDD, so code 15 never failed a
+       stored 0 and the window's upper edge was clipped.
+     - high
+     - One of REFC's read-stack copies is driven by a lift line that rises
+       with the read wordlines and holds through the decision, so REFC keeps a
+       wordline kick that the stored-0 RBL loses when its wordline falls before
+       SAE. Code 15 then sits just above the stored-0 level.
+     - ``trim`` bench (lowest and highest passing codes, EDGE) at every corner.
+   * - The comparator spent four times its energy budget, 755 fJ a decision at
+       tt, because its starved tail kept the second stage conducting.
+     - medium
+     - Resized for a private reference (8/1 input pair, 1/0.5 tail, smaller
+       latch). 325 fJ a decision is still over the 200 fJ budget; the whole
+       macro's power is what the specification bounds.
+     - ``sense`` bench (energy, decision time, offset with 40 samples); row
+       power. The energy budget and the 4 mV offset sigma are pending.
+   * - The margin row was never judged in CI, and its samples reused a code
+       cached by earlier samples.
+     - high
+     - The margin bench is in the main configuration. Each sample runs its own
+       nominal search and writes nothing another run reads.
+     - Rows read_margin, low_voltage_margin and low_voltage_reads in every CI
+       run; CPU time in ``doc/cpu_time.md``.
+   * - A goal in the limits named a bench figure, which signoff's goals check
+       cannot read, so it could never pass.
+     - low
+     - The goal left the limits. The trim bench prints the error before trim
+       at every corner.
+     - ``make untrimmed`` after the sign-off in ``make test``.
+   * - REFC would follow RBL through the routing. Two floating nodes run side
+       by side over about 50 um couple about 5 fF.
+     - high
+     - The drawn column runs RBL and REFC on the same layers over the same
+       length with VSS between them and beside REFC.
+     - ``make column``: 0.158 fF from the column's own RBL and 0.000 fF from
+       the neighbour's, RBL and REFC matched within 0.65%; rows on the
+       extracted column.
+   * - Rows without their conditions in CI (already handled): access and the
+       margin at ss, 85 C and hold at ff, 1.35 V were thought to run nowhere.
+     - high
+     - The limits carry those conditions already.
+     - Rows access, read_margin and hold_margin in every CI run.
+   * - The CI time did not close with 120 margin samples of the first slice.
+     - medium
+     - A sample reads all 16 rows from one ``.ic`` state, writes row 0 and
+       reads it again. The slice keeps only what touches the column and the
+       bus, and the decks take a 4 ns maximum step and save what they measure.
+     - CPU time of each bench and of the whole CI in ``doc/cpu_time.md``.
+   * - The reference window had no slack. A half-step lift tolerance and a
+       200 mV swing put code 0 above the lowest stored-1 level at one corner.
+     - medium
+     - The swing is tracked so that the window has both edges, and REFC's
+       lift copies the bitline's own kick.
+     - ``trim`` bench (swing, levels, edges) at every corner; ``refc`` bench.
+   * - A read right after wake-up (already handled): the macro bench's first
+       cycle after CE rises is a write.
+     - medium
+     - The reference bench loads the bus with the 16 column references and
+       prints the wake-up time.
+     - ``macro`` bench at every corner; ``reference`` bench.
+   * - A margin sample read one cell where the row's budget rests on 640 read
+       stacks.
+     - high
+     - A sample reads each of the 16 rows, writes row 0 and reads it again.
+     - Row read_margin; the bench records every read.
+   * - The model had no reference, so a trim search could not run on it.
+     - high
+     - The model compares each bitline level with R(k) plus the column
+       reference's lift, net of offset.
+     - Pending with the model.
+   * - The fault that must move the model had nothing to fail.
+     - medium
+     - The fault names a row or the project's own test.
+     - Pending with the model.
+   * - Neighbour coupling was not measured, and the column had no limits of
+       its own.
+     - high
+     - Two columns at the macro's pitch are extracted once; the column has its
+       own configuration with row column_read_margin.
+     - ``make column``; ``signoff/eggbit_column.toml``.
+   * - The margin bench would have stayed on the schematic.
+     - medium
+     - The bench lists its leaf cells and the column and builds its decks from
+       signoff's netlist.
+     - Row read_margin with the column's layout key in the main configuration.

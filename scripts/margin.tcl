@@ -38,6 +38,37 @@ if {!$drawn} {
     lappend levels [file join $root spice eggbit_column.sp]
 }
 lappend levels [file join $root benches margin_slice.sp]
+
+# BUS LOAD OF THE OTHER 15 COLUMNS
+# The other columns only load and kick VREF, so the slice carries one column
+# reference and one comparator whose every device is 15 wide, one mismatch
+# draw each as one wider device. They are copied here from signoff's own cells
+# with mult and m at 15, so they follow the leaf cells.
+set cells [read_text $netlist]
+set wide {}
+foreach cell {eggbit_refc eggbit_sense} {
+    if {![regexp -nocase -indices -line "^\\.subckt\\s+$cell\\s" $cells start]} {
+        fail "$netlist holds no .subckt $cell"
+    }
+    set first [lindex $start 0]
+    set last [string first "\n.ends" [string tolower $cells] $first]
+    if {$last < 0} {
+        fail "$cell in $netlist has no .ends"
+    }
+    set body [string range $cells $first [expr {$last + 5}]]
+    set devices [regexp -all -nocase -line {^x\S+\s} $body]
+    set scaled [regsub -all -line {\mmult=1 m=1$} $body {mult=15 m=15} body]
+    if {$devices == 0 || $scaled != $devices} {
+        fail "$cell in $netlist has $devices devices but $scaled carry mult=1 m=1"
+    }
+    regsub -nocase "^\\.subckt\\s+$cell\\M" $body ".subckt ${cell}_x15" body
+    append wide $body "\n"
+}
+set channel [open [file join $folder wide_cells.spice] w]
+puts -nonewline $channel $wide
+close $channel
+lappend levels [file join $folder wide_cells.spice]
+
 set includes {}
 foreach path $levels {
     append includes ".include $path\n"

@@ -56,10 +56,16 @@ Xtd_drv TRACK1 TDB VDD VSS eggbit_wl_driver
 
 * SENSE ENABLE
 * SAE waits for the dummy wordline, which falls through the same gates as the
-* read wordlines, to have fallen.
+* read wordlines, to have fallen. SAE carries about 0.2 pF of comparator gates
+* and wire, so its buffer is four drivers wide: one alone gave a 1.4 ns edge
+* at ss, 1.35 V, 0 C, which slowed every decision and put access at 10.1 ns.
 Xsae_nor TDB DUMMY_RWL VSS SAE_P VDD VSS eggbit_nor3
-Xsae_inv SAE_P SAE_N VDD VSS eggbit_inv
-Xsae_buf SAE_N SAE VDD VSS eggbit_wl_driver
+Xsae_inv1 SAE_P SAE_N VDD VSS eggbit_inv
+Xsae_inv2 SAE_P SAE_N VDD VSS eggbit_inv
+Xsae_buf1 SAE_N SAE VDD VSS eggbit_wl_driver
+Xsae_buf2 SAE_N SAE VDD VSS eggbit_wl_driver
+Xsae_buf3 SAE_N SAE VDD VSS eggbit_wl_driver
+Xsae_buf4 SAE_N SAE VDD VSS eggbit_wl_driver
 
 * REFC LIFT
 * The lift line rises with the read wordlines through the same gates and holds

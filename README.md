@@ -46,9 +46,15 @@ make macro    # the whole macro at tt through signoff: search, checkerboard, sta
 make test     # netlists, testers, pytest, signoff run on every configuration, error before trim, pending list
 ```
 
-`make trim` runs the trim bench at tt and prints the chosen code, the lowest and highest passing codes, the flags and the reference error. `make untrimmed` prints the error before trim (`trim.untrimmed_error_mv`, at the design-centre code) from the trim bench's run at each of the specification's corners and fails where one is missing; `make test` runs it after `signoff run`, because signoff's goals check reads only the rows' figures and never finds this bench figure (its row in `signoff/pending` starts with `tool:`). `make mc` runs the margin bench's fixed-seed mismatch samples of one column (rows read_margin and the two low-voltage stretch rows); it takes far longer than CI and is not part of `make test`.
+`make trim` runs the trim bench at tt and prints the chosen code, the lowest and highest passing codes, the flags, the swing at the sense edge, both bitline levels, REFC for each row and the reference error. `make untrimmed` prints the error before trim (`trim.untrimmed_error_mv`, at the design-centre code) from the trim bench's run at each of the specification's corners and fails where one is missing; `make test` runs it after `signoff run`, as no row bounds this figure. `make mc` runs the margin bench with 200 fixed-seed mismatch samples at each condition of its rows (read_margin and the two low-voltage stretch rows); it takes far longer than CI and is not part of `make test`. `make corners` runs the access and macro benches at ss, tt and ff devices, 1.35 and 1.95 V, 0 and 85 C, outside CI, and writes the shmoo table to `doc/shmoo.md`.
 
-The project needs `signoff`, the project's sign-off command, with ngspice, xschem, Icarus Verilog, Tcl with tcllib and the sky130A PDK under `$PDK_ROOT`; `.ci/run` installs Tcl and pytest where they are missing and then runs `make test`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the state of this first cut.
+`make column` draws the column with Magic (`layout/eggbit_column.tcl`), has signoff judge it (`signoff run signoff/eggbit_column.toml`: DRC, LVS against `spice/eggbit_column.sp`, extraction and the row column_read_margin on the drawn column), writes the extracted netlist, and extracts two columns side by side at the macro's pitch once to report the coupling into REFC. Every bench of the main configuration that instantiates the column then simulates its extraction. The crossings of corners that the specification's ranges allow are in `signoff/eggbit_crossings.toml`, run by hand and recorded in `doc/crossings.md`.
+
+The project needs `signoff`, the project's sign-off command, with ngspice, xschem, Magic, netgen, Icarus Verilog, Tcl with tcllib and the sky130A PDK under `$PDK_ROOT`; `.ci/run` installs Tcl and pytest where they are missing and then runs `make test`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the state of this design.
+
+## Area
+
+The drawn column is 16.0 um wide and 88.8 um tall, 1420.5 um2 (figure `eggbit_column.area_um2` of `signoff run signoff/eggbit_column.toml`). Sixteen columns at that pitch take 256 um by 88.8 um, 0.0227 mm2. The decoder, control, write drivers, input registers and reference are not drawn. Assuming that they add a strip of about 30 um beside the array and one of about 20 um below it, the macro comes to about 286 um by 109 um, some 0.031 mm2. This is an estimate from that assumption, not a drawn figure.
 
 ## Layout of the sources
 
@@ -59,7 +65,8 @@ The project needs `signoff`, the project's sign-off command, with ngspice, xsche
 | rtl/ | the trim search |
 | tb/ | the bench tester run through ngspice's d_cosim with Icarus |
 | benches/ | ngspice decks, one for each row and one for each block |
-| scripts/ | Tcl measurement code (butterfly noise margin, read margin, margin bench) |
+| scripts/ | Tcl measurement code (butterfly noise margin, read margin, margin bench, coupling into REFC, shmoo table) |
 | tests/ | pytest checks of the measurement code on known waveforms and of the tester against a behavioural memory, and the planted faults |
-| signoff/ | the sign-off configuration, the margin sweep's configuration (sweeps/), the copy of the locked limits, and the pending list |
-| doc/ | design review, design notes and CPU times |
+| signoff/ | the sign-off configurations of the macro and of the drawn column, the crossings configuration, the copies of the locked limits, and the pending list |
+| layout/ | the Magic script that draws the column |
+| doc/ | design review, design notes, crossings, shmoo, CPU times and the layout plot |
