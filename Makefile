@@ -13,6 +13,8 @@ CONFIGS    := $(filter-out %.limits.toml signoff/eggbit_crossings.toml,$(CONFIGS
 # Seven copies of the macro deck left 3.2 GB of 24 GiB free and eight were
 # killed, so six run at once.
 JOBS       ?= 6
+# The drawn column, which every bench that instantiates it simulates extracted
+COLUMN_BUILT := build/layout/eggbit_column.gds
 
 .PHONY: all netlist rtl macro trim mc corners test pytest signoff untrimmed pending clean column
 
@@ -106,7 +108,6 @@ signoff: netlist rtl $(COLUMN_BUILT)
 
 # COLUMN LAYOUT
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-COLUMN_BUILT := build/layout/eggbit_column.gds
 
 build/layout/eggbit_column.gds: layout/eggbit_column.tcl
 	@mkdir -p build/layout
