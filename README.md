@@ -21,23 +21,26 @@ Eggbit is a 256-bit SRAM hard macro for SKY130, organised as 16 words of 16 bits
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells, hand-written SPICE above them, estimated wire loads); nothing is drawn or extracted yet. Each names the run that made it: `sim B C` stands for `signoff sim signoff/eggbit.toml B --corner C`, and "CI" for the `signoff run signoff/eggbit.toml -j 7` and `make untrimmed` inside `.ci/run` on a clean clone of this design state, which ended with SIGNOFF OPEN and exit code 0 after 2424 s (see `doc/cpu_time.md`). The design-centre code, used for the error before trim, is 9.
+Each figure names the run that made it. "CI" is the `signoff run` of `signoff/eggbit.toml` (with `-j 6`) and of `signoff/eggbit_column.toml`, and `make untrimmed`, inside `.ci/run` on a clean clone of commit aff5aa1. That run ended with exit code 0 after 4357 s: SIGNOFF OPEN for the macro, whose every failed item stands in `signoff/pending`, and SIGNOFF PASS for the drawn column. In the netlist column, "column extracted" means that the drawn column is simulated from its extraction while the decoder, control, reference, write drivers and registers stay schematic, as only the column is drawn; signoff's table labels these rows "on the schematic" for that reason. "Schematic" means that no drawn cell is in the bench, and "layout" that the bench holds the drawn column alone. The design-centre code, used for the error before trim, is 9.
 
-| row | specification | figure | run |
-|---|---|---|---|
-| function_tt | 0 wrong bits, tt, 25 MHz | 0 wrong bits in 48 reads; search code 6, window 0 to 13 with EDGE (met) | CI; `sim macro tt` |
-| function | 0 wrong bits at every corner | 0 wrong bits in 48 reads at each of tt, ss_cold, ff_hot, fs_cold and sf_hot, each with code 6 (met) | CI; `sim macro C` for each corner |
-| access | at most 10 ns, ss, 1.35 V, 0 and 85 C | 6.34 ns at 0 C, 6.02 ns at 85 C (met) | CI |
-| read_margin | at least 40 mV in each of 40 samples, ss, 1.35 V, 0 and 85 C | -8.0 mV, the worse of 2 samples at 0 C (not met; the other 78 not run) | `signoff sim signoff/sweeps/eggbit_margin.toml margin --corner ss_cold --at temp=0 --samples 2` |
-| reference_error | at most 20 mV at 1.35 V, every corner | 75.1 mV at ff_hot, the worst; 55.2 (tt), 36.7 (ss_cold), 58.1 (fs_cold), 57.9 mV (sf_hot), each with code 6 from a window that starts at code 0 (not met); before trim, at code 9: 31.1 (tt), 12.9 (ss_cold), 51.4 (ff_hot), 33.9 (fs_cold), 33.7 mV (sf_hot) | CI |
-| hold_margin | at least 250 mV, 40 samples, ss and ff, 1.35 V, 85 C | 532.7 mV (ss), 501.9 mV (ff) (met) | CI |
-| power | at most 0.3 mW, tt, 25 MHz | 0.290 mW (met) | CI; `sim power tt` |
-| low_voltage_margin, low_voltage_reads (stretch) | margin above 0 and no wrong read, tt, 1.2 V, 40 samples | not run | `make mc` |
-| standby_leakage (stretch) | at most 5 uA, ff, 1.95 V, 85 C | 13.2 uA (missed) | CI; `sim standby ff_hot` |
-| model_agreement | within 15% | not built | |
-| trim_bench, trim_reset, trim_routed, trim_* slack and derate | logic bench, reset test, OpenROAD flow | not built | |
+| row | specification | figure | netlist | run |
+|---|---|---|---|---|
+| function_tt | 0 wrong bits, tt, 25 MHz | 0 wrong bits in 48 reads; search code 9, window 6 to 13 (met) | column extracted | CI |
+| function | 0 wrong bits at every corner | 0 wrong bits in 48 reads at each of the five corners; search code 9 at tt, ss_cold, fs_cold and sf_hot, 10 at ff_hot, each at its corner's own supply (met) | column extracted | CI |
+| access | at most 10 ns, ss, 1.35 V, 0 and 85 C | 8.42 ns at 0 C, 7.66 ns at 85 C (met) | column extracted | CI |
+| read_margin | at least 40 mV in each of 40 samples, ss, 1.35 V, 0 and 85 C | 37.62 mV, the worst of 80 samples (85 C); 2 samples below 40 mV; 49.2 to 84.4 mV at 0 C (not met) | column extracted | CI |
+| reference_error | at most 20 mV at 1.35 V, every corner | 10.9 (tt), 7.7 (ss_cold), 6.3 (ff_hot), 15.9 (fs_cold), 11.9 mV (sf_hot) (met); windows inside codes 5 to 14 with neither EDGE nor BROKEN; before trim, at code 9: 10.8, 8.2, 14.7, 15.6 and 12.3 mV | column extracted | CI; `make untrimmed` |
+| hold_margin | at least 250 mV, 40 samples, ss and ff, 1.35 V, 85 C | 501.9 mV, the smallest of 80 samples (ff) (met) | schematic | CI |
+| power | at most 0.3 mW, tt, 25 MHz | 0.322 mW (not met) | column extracted | CI |
+| low_voltage_margin, low_voltage_reads (stretch) | margin above 0 and no wrong read, tt, 1.2 V, 40 samples | 46.0 to 66.7 mV, no wrong read (met) | column extracted | CI |
+| standby_leakage (stretch) | at most 5 uA, ff, 1.95 V, 85 C | 13.5 uA (missed) | column extracted | CI |
+| column_read_margin | at least 40 mV, drawn column alone, tt, ss_cold, ff_hot | 82.4 (tt), 83.5 (ss_cold), 78.6 mV (ff_hot) (met) | layout | CI |
+| model_agreement | within 15% | not built | | |
+| trim_bench, trim_reset, trim_routed, trim_* slack and derate | logic bench, reset test, OpenROAD flow | not built | | |
 
-Rows that are not met or not built yet stand in `signoff/pending` with their best figure and reason. Block figures (comparator, reference, bitcell, precharge, write time) are in `doc/block_benches.md`, and the CPU time of each bench in `doc/cpu_time.md`.
+The drawn column passes DRC, LVS against `spice/eggbit_column.sp` and its planted layout fault (a missing read-wordline contact, caught by LVS). `make column` extracted two columns side by side at the macro's pitch: 0.158 fF couple into REFC from the column's own RBL and 0.000 fF from the neighbour's, and RBL (14.7 fF) and REFC (14.8 fF) match within 0.65%. The access and macro shmoo over supply, temperature and device corner is in `doc/shmoo.md`, and the block benches at the crossings of the specification's ranges are in `doc/crossings.md`.
+
+Rows that are not met or not built yet stand in `signoff/pending` with their best figure and reason, as do the block budgets still missed. Block figures of the first cut are in `doc/block_benches.md`, and the CPU time of each bench in `doc/cpu_time.md`.
 
 ## Set-up
 

@@ -4,20 +4,21 @@ Times on the 8-core, 24 GiB machine, one ngspice thread a run. "CPU" is user tim
 
 | bench | corner | runs in CI | time of one run | memory | run |
 |---|---|---|---|---|---|
-| macro | each of 5 | 5 | MACRO_TIMES | 3.5 GB | `sim macro C` |
+| macro | each of 5 | 5 | 1572 s CPU at tt (31.8 min wall), 1467 s at ss_cold (30.0 min), 1732 s at ff_hot (34.1 min), with up to nine other simulations at once; fs_cold and sf_hot were not timed alone | 3.5 GB | `sim macro C` |
 | trim | each of 5, at 1.35 V | 5 | 667 s CPU at tt (11.8 min wall), 682 s at ss_cold, 703 s at ff_hot, 649 s at fs_cold, with up to nine other simulations at once | 3.5 GB | `sim trim C --at vdd=1.35` |
 | access | ss_cold, 0 and 85 C | 2 | 386 s CPU for both (4.0 min wall, run two at once) | 3.5 GB | `sim access ss_cold --at temp=0,85 --at vdd=1.35 -j 2` |
 | power | tt | 1 | 533 s CPU (9.3 min wall) | 3.5 GB | `sim power tt` |
 | margin | ss_cold at 0 and 85 C, tt at 1.2 V | 120 (40 at each) | 106 s CPU a sample at ss_cold, 0 C, its own trim search included (212 s for 2 samples run two at once with about eight other simulations); 115 s a sample at tt, 1.2 V | 0.8 GB | `sim margin ss_cold --at temp=0 --at vdd=1.35 --samples 2 -j 2`; `sim margin tt --at vdd=1.2 --at temp=27 --samples 2 -j 2` |
-| hold | ss_cold and ff_hot, 1.35 V, 85 C | 80 | about 1 s CPU a sample (22 to 24 s for 40 samples) | 0.1 GB | runs of the crossings note |
+| standby | ff_hot | 1 | 101 s CPU (2.3 min wall) | 3.5 GB | `sim standby ff_hot` |
+| hold | ss_cold and ff_hot, 1.35 V, 85 C | 80 | about 1 s CPU a sample (22 to 24 s for 40 samples) | 0.1 GB | runs of the note Block benches at the crossings |
 | column (own configuration) | tt, ss_cold, ff_hot | 3 | 47 s CPU at tt | 0.5 GB | `signoff sim signoff/eggbit_column.toml column --corner tt` |
-| refc | ss_cold, ff_hot at 1.35 V | outside CI | 261 to 297 s CPU | 1.6 GB | runs of the crossings note |
-| sense | each corner | outside CI | 40 to 51 s CPU | small | runs of the crossings note |
-| reference | each corner | outside CI | 55 to 68 s CPU | 0.35 GB | runs of the crossings note |
-| bitcell_read, write_time, precharge, gates | each corner | outside CI | 1 to 9 s CPU | 0.1 GB | runs of the crossings note |
+| refc | ss_cold, ff_hot at 1.35 V | outside CI | 284 s CPU at ss_cold, 278 s at ff_hot | 1.6 GB | `sim refc C --at vdd=1.35` |
+| sense | each corner | outside CI | 40 to 51 s CPU | small | runs of the note Block benches at the crossings |
+| reference | each corner | outside CI | 55 to 68 s CPU | 0.35 GB | runs of the note Block benches at the crossings |
+| bitcell_read, write_time, precharge, gates | each corner | outside CI | 1 to 9 s CPU | 0.1 GB | runs of the note Block benches at the crossings |
 
 The margin slice used to carry the other 15 columns' references and comparators as 15 separate instances, and a sample took 310 s of CPU (`sim margin ss_cold --at temp=0 --at vdd=1.35 --samples 2`, two samples run two at once with about eight other simulations). The bus sees those columns only through their load and kick, so the slice now holds one column reference and one comparator whose devices are each 15 wide, copied by the margin script from signoff's own cells. A sample then took 106 s. The two runs shared the machine with different loads, so the ratio is rough.
 
-CI_PARAGRAPH
+`.ci/run` on a clean clone of commit aff5aa1 took 4357 s (72.6 minutes) on the 8 cores, with exit code 0. Of that, signoff's spec check of the macro took 4283 s with six runs at once, and the drawn column's own configuration about 2 minutes. signoff starts the runs in the order of the rows. The five macro runs and the two access runs come first, and the margin samples fill the one free slot until the macro runs end after about 30 minutes. The 80 margin samples at ss_cold, the five trim runs, power, hold, the 40 samples at 1.2 V and standby then fill six slots. Six runs at once keep the whole-macro decks (3.5 GB each) within the 24 GiB. The last line of the macro's run was SIGNOFF OPEN, and of the column's SIGNOFF PASS.
 
 doc/note_bench_cpu_time.md tells how the first decks were brought down from several hours.

@@ -151,6 +151,8 @@ Every block works at every crossing: each cell flips, holds and reads, the compa
 
 **Comparator offset.** The offset sigma is 4.39 mV at sf_hot_high_rc against 4 mV, and 3.97 mV at fs_cold_low_rc, from 20 samples each. The note Comparator energy and offset with a private reference already gives 4.95 mV at ss_cold from 40 samples, so the crossings add no new case. The decision stays under 1 ns in every sample.
 
+After these runs the SAE buffer became four wordline drivers wide, in the macro and in the refc testbench. The refc testbench was run again at the two conditions of the Eggbit architecture's bound: REFC moves 2.61 mV at ss_cold and 2.16 mV at ff_hot, both at 1.35 V (`signoff sim signoff/eggbit.toml refc --corner C --at vdd=1.35`), so the miss stands.
+
 ## Not run
 
 - The testbenches at tt, which are not crossings.
