@@ -20,11 +20,14 @@ the trip} -300 -370 0 0 0.2 0.2 {}
 T {WORDLINE LOAD} -300 300 0 0 0.3 0.3 {}
 T {four more read-device gates, so IN carries a read wordline's 16} -300 330 0 0 0.2 0.2 {}
 T {BITLINE LOAD} 1000 -400 0 0 0.3 0.3 {}
-T {four off read devices bring the node to 16 drains; the small MIM
-plate sets the ratio to the bitline} 1000 -370 0 0 0.2 0.2 {}
+T {four off read devices bring the node to 16 drains; the MIM plate
+sets the ratio to the bitline. 2 x 1.45 um, up from 1 x 1 um, brings the
+swing at the sense edge at ss, 1.35 V, 0 C up to the top of the 170 to
+190 mV band, and raises it by about as much at 85 C, where the read
+margin was short} 1000 -370 0 0 0.2 0.2 {}
 T {OUTPUT} 1400 -400 0 0 0.3 0.3 {}
 T {strong PMOS, weak long NMOS: trips high, so the node need not fall far} 1400 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=C1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=1.45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 0 {name=lc1 lab=X}
 C {lab_pin.sym} 1000 130 0 0 {name=lc2 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -250 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1

@@ -175,3 +175,5 @@ One run each, user plus system time of the `signoff sim` command.
 | sense | 40.2 to 51.2 s; 761 to 787 s for 20 samples | 0.1 GB |
 | reference | 55.2 to 67.6 s | 0.75 GB |
 | refc | 261 to 295 s (272 s with the schematic column) | 1.6 GB |
+
+The runs above are of the design state before the tracking stage's capacitor grew from 1 x 1 um to 2 x 1.45 um and the reference string's units from 2.85 um to 5.13 um long. Of them, only the reference bench at ss_cold was run again on the later state: a time constant of 10.8 ns at code 0 and a wake-up of 116.9 ns (see the note on supply power).

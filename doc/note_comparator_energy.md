@@ -14,3 +14,9 @@ We resized on copies of the sense testbench run by ngspice outside signoff, with
 | 8/1 | 1/0.5 | smaller latch, 2/0.15 switches | 324 fJ | 0.88 ns | 3.8 mV |
 
 A strong tail decides fast and cheaply, but the input pair then leaves weak inversion, the first stage's gain falls and the second stage's mismatch dominates the offset. We took the last row. `signoff sim signoff/eggbit.toml sense --corner ss_cold --samples 40` on it gave an offset sigma of 4.95 mV (-8.7 to +14.6 mV) and decisions of 0.86 to 1.00 ns at 20 mV, and `signoff sim signoff/eggbit.toml sense --corner tt` 325 fJ a decision. Both the 200 fJ budget and the 4 mV sigma stay open in the pending list; the read margin row carries the offset as measured in each sample.
+
+## A smaller input pair, tried for the power row
+
+The supply split of the power bench (see the note on supply power) put 111 uW of the macro's 320 uW in the 16 comparators with the SR latches' input devices, about 560 fJ a decision at tt, well above the 325 fJ of the one-column sense testbench. The drawn column's wiring on DIP, DIN, OUTP and OUTN, which the testbench does not carry, is the likely difference; it has not been split further.
+
+A copy of the project with a 6/1 um input pair and the rest unchanged gave 285.7 fJ a decision at tt (`signoff sim signoff/eggbit.toml sense --corner tt`, against 325.1 fJ for the 8/1 pair in the same run on the current design), about 8 uW less for 16 columns. At ss_cold with 40 samples (`... sense --corner ss_cold --samples 40`) its offset sigma was 6.01 mV (-10.7 to +18.5 mV) and its decisions took 0.81 to 1.09 ns at 20 mV, over the 4 mV and 1 ns budgets. We kept the 8/1 pair, and the power row was met at the reference string instead (see the note on supply power).

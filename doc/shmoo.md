@@ -54,3 +54,5 @@ Each run holds 3.4 GiB and one core. The runs of the table shared the 8 cores wi
 |---|---|---|---|
 | access | 12 | 144 to 253 s | 2.5 to 4.3 min |
 | macro | 4 | 1503 to 1725 s | 25.3 to 28.9 min |
+
+These cells are of the design state before the tracking stage's capacitor grew from 1 x 1 um to 2 x 1.45 um and the reference string's units from 2.85 um to 5.13 um long (see the notes on the read margin and on supply power). `make corners` has not been run on the later state.
