@@ -21,24 +21,26 @@ Eggbit is a 256-bit SRAM hard macro for SKY130, organised as 16 words of 16 bits
 
 ## Results
 
-Each figure names the run that made it. "CI" is the `signoff run` of `signoff/eggbit.toml` (with `-j 6`) and of `signoff/eggbit_column.toml`, and `make untrimmed`, inside `.ci/run` on a clean clone of commit aff5aa1. That run ended with exit code 0 after 4357 s: SIGNOFF OPEN for the macro, whose every failed item stands in `signoff/pending`, and SIGNOFF PASS for the drawn column. In the netlist column, "column extracted" means that the drawn column is simulated from its extraction while the decoder, control, reference, write drivers and registers stay schematic, as only the column is drawn; signoff's table labels these rows "on the schematic" for that reason. "Schematic" means that no drawn cell is in the bench, and "layout" that the bench holds the drawn column alone. The design-centre code, used for the error before trim, is 9.
+Each figure names the run that made it. "CI" is the `signoff run` of `signoff/eggbit.toml` (with `-j 6`) and of `signoff/eggbit_column.toml`, and `make untrimmed`, inside `.ci/run` on a clean clone of commit 8dff989. That run ended with exit code 0 after 4891 s (81.5 minutes, over the 80 minutes we aim for; see `doc/cpu_time.md`): SIGNOFF OPEN for the macro, whose every failed item stands in `signoff/pending`, and SIGNOFF PASS for the drawn column. In the netlist column, "column extracted" means that the drawn column is simulated from its extraction while the decoder, control, reference, write drivers and registers stay schematic, as only the column is drawn; signoff's table labels these rows "on the schematic" for that reason. "Schematic" means that no drawn cell is in the bench, and "layout" that the bench holds the drawn column alone. The design-centre code, used for the error before trim, is 9.
 
 | row | specification | figure | netlist | run |
 |---|---|---|---|---|
-| function_tt | 0 wrong bits, tt, 25 MHz | 0 wrong bits in 48 reads; search code 9, window 6 to 13 (met) | column extracted | CI |
-| function | 0 wrong bits at every corner | 0 wrong bits in 48 reads at each of the five corners; search code 9 at tt, ss_cold, fs_cold and sf_hot, 10 at ff_hot, each at its corner's own supply (met) | column extracted | CI |
-| access | at most 10 ns, ss, 1.35 V, 0 and 85 C | 8.42 ns at 0 C, 7.66 ns at 85 C (met) | column extracted | CI |
-| read_margin | at least 40 mV in each of 40 samples, ss, 1.35 V, 0 and 85 C | 37.62 mV, the worst of 80 samples (85 C); 2 samples below 40 mV; 49.2 to 84.4 mV at 0 C (not met) | column extracted | CI |
-| reference_error | at most 20 mV at 1.35 V, every corner | 10.9 (tt), 7.7 (ss_cold), 6.3 (ff_hot), 15.9 (fs_cold), 11.9 mV (sf_hot) (met); windows inside codes 5 to 14 with neither EDGE nor BROKEN; before trim, at code 9: 10.8, 8.2, 14.7, 15.6 and 12.3 mV | column extracted | CI; `make untrimmed` |
+| function_tt | 0 wrong bits, tt, 25 MHz | 0 wrong bits in 48 reads; search code 9, window 5 to 13 (met) | column extracted | CI |
+| function | 0 wrong bits at every corner | 0 wrong bits in 48 reads at each of the five corners; search code 9 at tt and sf_hot, 8 at ss_cold, 10 at ff_hot and fs_cold, each at its corner's own supply (met) | column extracted | CI |
+| access | at most 10 ns, ss, 1.35 V, 0 and 85 C | 8.55 ns at 0 C, 7.80 ns at 85 C (met) | column extracted | CI |
+| read_margin | at least 40 mV in each of 40 samples, ss, 1.35 V, 0 and 85 C | 59.34 mV, the worst of 80 samples (85 C, sample 3); 66.04 to 92.11 mV at 0 C with code 7, 59.34 to 76.52 mV at 85 C with code 9; no read wrong (met) | column extracted | CI |
+| reference_error | at most 20 mV at 1.35 V, every corner | 2.5 (tt), 7.2 (ss_cold), 9.0 (ff_hot), 0.6 (fs_cold), 6.2 mV (sf_hot) (met); windows 4 to 14, 3 to 14, 6 to 13, 6 to 14 and 5 to 13 with neither EDGE nor BROKEN; swing at the sense edge 164.1, 189.3, 130.9, 149.3 and 170.7 mV; before trim, at code 9: 2.8, 2.8, 9.4, 8.2 and 6.2 mV (`make untrimmed`, worst 9.4 mV at ff_hot) | column extracted | CI; `make untrimmed` |
 | hold_margin | at least 250 mV, 40 samples, ss and ff, 1.35 V, 85 C | 501.9 mV, the smallest of 80 samples (ff) (met) | schematic | CI |
-| power | at most 0.3 mW, tt, 25 MHz | 0.322 mW (not met) | column extracted | CI |
-| low_voltage_margin, low_voltage_reads (stretch) | margin above 0 and no wrong read, tt, 1.2 V, 40 samples | 46.0 to 66.7 mV, no wrong read (met) | column extracted | CI |
+| power | at most 0.3 mW, tt, 25 MHz | 0.294 mW (met, 2% to spare) | column extracted | CI |
+| low_voltage_margin, low_voltage_reads (stretch) | margin above 0 and no wrong read, tt, 1.2 V, 40 samples | 44.99 to 74.15 mV, no wrong read (met) | column extracted | CI |
 | standby_leakage (stretch) | at most 5 uA, ff, 1.95 V, 85 C | 13.5 uA (missed) | column extracted | CI |
-| column_read_margin | at least 40 mV, drawn column alone, tt, ss_cold, ff_hot | 82.4 (tt), 83.5 (ss_cold), 78.6 mV (ff_hot) (met) | layout | CI |
+| column_read_margin | at least 40 mV, drawn column alone, tt, ss_cold, ff_hot | 99.6 (tt), 91.1 (ss_cold), 93.4 mV (ff_hot) (met) | layout | CI |
 | model_agreement | within 15% | not built | | |
 | trim_bench, trim_reset, trim_routed, trim_* slack and derate | logic bench, reset test, OpenROAD flow | not built | | |
 
 The drawn column passes DRC, LVS against `spice/eggbit_column.sp` and its planted layout fault (a missing read-wordline contact, caught by LVS). `make column` extracted two columns side by side at the macro's pitch: 0.158 fF couple into REFC from the column's own RBL and 0.000 fF from the neighbour's, and RBL (14.7 fF) and REFC (14.8 fF) match within 0.65%. The access and macro shmoo over supply, temperature and device corner is in `doc/shmoo.md`, and the block benches at the crossings of the specification's ranges are in `doc/crossings.md`.
+
+Two changes since the CI run on commit aff5aa1 met the last two unmet rows: a larger capacitor in the tracking stage widens the bitline swing (read_margin, `doc/note_read_margin_offset.md`), and reference string units 1.8 times as long cut its current (power, `doc/note_power_extracted.md`). The slower string moves REFC more with the other columns' data, which stays on the pending list.
 
 Rows that are not met or not built yet stand in `signoff/pending` with their best figure and reason, as do the block budgets still missed. Block figures of the first cut are in `doc/block_benches.md`, and the CPU time of each bench in `doc/cpu_time.md`.
 

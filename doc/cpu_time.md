@@ -22,3 +22,7 @@ The margin slice used to carry the other 15 columns' references and comparators 
 `.ci/run` on a clean clone of commit aff5aa1 took 4357 s (72.6 minutes) on the 8 cores, with exit code 0. Of that, signoff's spec check of the macro took 4283 s with six runs at once, and the drawn column's own configuration about 2 minutes. signoff starts the runs in the order of the rows. The five macro runs and the two access runs come first, and the margin samples fill the one free slot until the macro runs end after about 30 minutes. The 80 margin samples at ss_cold, the five trim runs, power, hold, the 40 samples at 1.2 V and standby then fill six slots. Six runs at once keep the whole-macro decks (3.5 GB each) within the 24 GiB. The last line of the macro's run was SIGNOFF OPEN, and of the column's SIGNOFF PASS.
 
 doc/note_bench_cpu_time.md tells how the first decks were brought down from several hours.
+
+## Commit 8dff989
+
+`.ci/run` on a clean clone of commit 8dff989 (tracking capacitor 2 x 1.45 um, reference string units 5.13 um long) took 4891 s (81.5 minutes) with exit code 0, over the 80 minutes we hold CI to. Of that, signoff's spec check of the macro took 4812 s with six runs at once, and the faults check 20 s. In the first minute, two whole-macro runs of ours outside CI were still running beside it; the kernel ended both for memory, and no CI run was ended. The run folders' times show the order: the five macro runs and the two access runs started at once and ended after 26 to 32 minutes; the first margin sample at ss_cold, 0 C ended 8 minutes in, the first at 85 C 41 minutes in and the first at tt, 1.2 V 65 minutes in, and the last sample 80 minutes in; the five trim runs and power started 52 to 55 minutes in, the trim at sf_hot taking 19 minutes and the others 9 to 11; standby ran last. Neither the per-run CPU time nor the cause of the longer trim at sf_hot was measured. The CI time stays on the pending list.
