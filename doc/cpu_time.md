@@ -26,3 +26,5 @@ doc/note_bench_cpu_time.md tells how the first decks were brought down from seve
 ## Commit 8dff989
 
 `.ci/run` on a clean clone of commit 8dff989 (tracking capacitor 2 x 1.45 um, reference string units 5.13 um long) took 4891 s (81.5 minutes) with exit code 0, over the 80 minutes we hold CI to. Of that, signoff's spec check of the macro took 4812 s with six runs at once, and the faults check 20 s. In the first minute, two whole-macro runs of ours outside CI were still running beside it; the kernel ended both for memory, and no CI run was ended. The run folders' times show the order: the five macro runs and the two access runs started at once and ended after 26 to 32 minutes; the first margin sample at ss_cold, 0 C ended 8 minutes in, the first at 85 C 41 minutes in and the first at tt, 1.2 V 65 minutes in, and the last sample 80 minutes in; the five trim runs and power started 52 to 55 minutes in, the trim at sf_hot taking 19 minutes and the others 9 to 11; standby ran last. Neither the per-run CPU time nor the cause of the longer trim at sf_hot was measured. The CI time stays on the pending list.
+
+On the same state, `/usr/bin/time signoff sim signoff/eggbit.toml margin --corner ss_cold --at temp=0 --at vdd=1.35 --samples 2 -j 2`, run alone on the machine after CI, gave 239.3 s of user CPU for the two samples (121.7 s wall), about 120 s a sample with its own trim search, at the 120 s we allow a sample.
