@@ -3,7 +3,7 @@
 # SIZES
 set unit_w 2.85          ;# string unit
 set unit_l 5.13          ;# 1.8 times the first cut's 2.85: the string draws 28 uA at tt, not 44 uA
-set top_l 4.70           ;# shortened top unit, 0.43 um short as before
+set top_l [expr {$unit_l - 0.43}] ;# shortened top unit, 0.43 um short as in the first cut
 set bottom_units 72      ;# units below tap 0
 set header_w 120
 set pass_p_w 8
@@ -128,7 +128,7 @@ mos pfet_01v8_hvt 600 -400 MHEADER $header_w TOP ENB VDD VDD
 # STRING
 note 740 -350 "unit 2.85 x 5.13: about 720 ohm at tt, 51 uW for the string"
 note 740 -320 "mismatch mostly the contact term, which the longer unit dilutes"
-note 740 -290 "top unit shortened by the header's mean share; the longer string slows VREF, see the power note"
+note 740 -290 "top unit shortened by the header's mean share; the longer string slows VREF, see the note Supply power over the limit"
 resistor 800 -300 R1 $top_l TOP TAP14
 for {set tap 14} {$tap > 0} {incr tap -1} {
     set index [expr {16 - $tap}]
