@@ -16,7 +16,7 @@ JOBS       ?= 6
 # The drawn column, which every bench that instantiates it simulates extracted
 COLUMN_BUILT := build/layout/eggbit_column.gds
 
-.PHONY: all netlist rtl macro trim mc corners test pytest signoff untrimmed pending clean column
+.PHONY: all netlist rtl logic macro trim mc corners test pytest signoff untrimmed pending clean column
 
 all: netlist rtl
 
@@ -50,6 +50,11 @@ build/rtl/eggbit_slice_tb.vvp: DEFINES := -DSLICE_BENCH
 $(TESTERS): rtl/eggbit_trim.sv tb/eggbit_tester.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 $(DEFINES) -o $@ $^
+
+# The trim search around the real-number model, and its reset test (Icarus)
+logic:
+	signoff sim signoff/eggbit.toml trim_rtl --corner tt
+	signoff sim signoff/eggbit.toml trim_reset --corner tt
 
 # SIGN-OFF
 macro: netlist rtl

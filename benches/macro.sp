@@ -16,5 +16,5 @@ Eggbit macro: trim search, checkerboard, standby and inverse pass at 25 MHz
 .save v(clk)
 * The maximum step of 4 ns leaves the step to the truncation-error control; it
 * took 9% less transient time than 1 ns over the first 300 ns at tt.
-.tran 100p 5u 0 4n
+.tran 100p 4.4u 0 4n
 .end

@@ -13,7 +13,9 @@ Eggbit trim: search on the whole macro, then the reference against the bitline m
 .control
 * The maximum step of 4 ns leaves the step to the truncation-error control; on
 * the macro deck it took 9% less transient time than 1 ns (first 300 ns at tt).
-tran 100p 2.2u 0 4n
+* The tester issues the last read (row 15 at the design-centre code) at 1800 ns
+* and the macro senses it after the rising edge at 1820 ns.
+tran 100p 1.9u 0 4n
 meas tran t_period trig v(clk) val=0.5 rise=10 targ v(clk) val=0.5 rise=11
 let f_clock_mhz = 1e-6 / t_period
 print f_clock_mhz

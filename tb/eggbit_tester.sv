@@ -147,9 +147,8 @@ module eggbit_tester (
 `else
     search_and_program;
 
-    // checkerboard: all writes, then all reads
+    // checkerboard; each word is read back in the inverse pass
     for (int row = 0; row < 16; row++) cycle(1'b1, 1'b1, row, checkerboard(row));
-    for (int row = 0; row < 16; row++) cycle(1'b1, 1'b0, row, checkerboard(row));
 
     // standby and wake-up; the first cycle after CE rises is a write
     repeat (2) cycle(1'b0, 1'b0, 0, 16'h0000);

@@ -31,7 +31,7 @@ def run_tester(tmp_path, defines):
 def test_good_memory_reads_back(tmp_path):
     figures = run_tester(tmp_path, [])
     assert figures["errors"] == 0
-    assert figures["reads"] == 48
+    assert figures["reads"] == 32
     # window of codes 4 to 13 in the behavioural memory: midpoint 8
     assert (figures["trim_lowest"], figures["trim_highest"], figures["trim_code"]) == (4, 13, 8)
 

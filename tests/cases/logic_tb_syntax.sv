@@ -1,0 +1,4 @@
+// Test input: a testbench that does not compile.
+module logic_tb_syntax;
+  initial $display("errors = 0")
+endmodule
