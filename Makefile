@@ -16,7 +16,7 @@ JOBS       ?= 6
 # The drawn column, which every bench that instantiates it simulates extracted
 COLUMN_BUILT := build/layout/eggbit_column.gds
 
-.PHONY: all netlist rtl logic macro trim mc corners test pytest signoff untrimmed pending clean column
+.PHONY: all netlist rtl logic macro trim mc corners test pytest signoff untrimmed pending clean column flow record datasheet
 
 all: netlist rtl
 
@@ -62,6 +62,13 @@ macro: netlist rtl
 
 trim: netlist rtl
 	signoff sim signoff/eggbit.toml trim --corner tt
+
+# TRIM SEARCH FLOW
+# The kit's stock OpenROAD flow on the trim search, at the slow and fast
+# corners in one run. Its build folders are under build/flow/.
+flow:
+	@mkdir -p build
+	flow/trim_flow.sh | tee build/flow.txt
 
 # SWEEPS
 # The margin bench of signoff/eggbit.toml with more fixed-seed samples than
@@ -149,6 +156,21 @@ untrimmed:
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+# DATASHEET
+# The records in doc/records carry the name of the run that made them. The
+# corners are run outside CI and seldom on the state of the sign-off run, so
+# they take their own name, and an old corners record stays when there is no
+# corners folder.
+SIGNOFF_BUILD ?= build/signoff
+CORNERS_BUILD ?= build/corners
+record:
+	@test -n "$(RUN)" || { echo 'record: name the run, as in make record RUN="CI on commit abc1234"'; exit 1; }
+	python3 scripts/record.py --run "$(RUN)" --signoff $(SIGNOFF_BUILD) --corners $(CORNERS_BUILD) --corners-run "$(CORNERS_RUN)"
+
+datasheet:
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 scripts/datasheet.py
 
 # The error before trim is read from what signoff run left, so it runs after it.
 test: netlist rtl pytest signoff

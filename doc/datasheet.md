@@ -1,0 +1,203 @@
+# Eggbit datasheet
+
+Eggbit is a 256-bit SRAM hard macro for SKY130, organised as 16 words of 16 bits and built from 8T cells. It is the packet and coefficient buffer of a low-power radio and runs from one supply between 1.35 V and 1.95 V, at 0 C to 85 C. Each row holds one word, so no cell is ever half-selected.
+
+A read discharges one single-ended read bitline (RBL) in each column. A clocked double-tail comparator in the column compares RBL with the column's own reference capacitor (REFC), which samples a common reference (VREF) taken from a res_high_po string. The string's tap is chosen by the TRIM pins, and the code is found by a trim search on the tester.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| CLK | input | clock; a cycle starts on its rising edge |
+| CE | input | chip enable, through a latch that is open while CLK is low; with CE low the clock is gated off and the reference string is switched off |
+| WE | input | write enable, 1 for a write and 0 for a read, captured on the rising edge of CLK |
+| A[3:0] | input | word address, captured on the rising edge of CLK |
+| D[15:0] | input | write data, captured on the rising edge of CLK |
+| TRIM[3:0] | input | reference code, not registered |
+| Q[15:0] | output | read data, held from one read to the next |
+| VDD | supply | 1.35 V to 1.95 V |
+| VSS | supply | ground |
+
+## Operation
+
+A cycle starts on the rising edge of CLK. CE passes through a clock-gate latch that is open while CLK is low, so the gated clock never carries a partial pulse and CE must be settled before the rising edge. A, D and WE are captured by rising-edge flip-flops on the gated clock. The tester changes every input at the falling edge of CLK, half a cycle away from the capturing edge.
+
+While the gated clock is low, every RBL is precharged to VDD and each REFC samples VREF. The rising edge ends both and isolates REFC. The wordline enable is then held back by a chain of eight inverters until the registered address has passed the predecoder.
+
+In a read, the selected read wordline (RWL) lets each cell storing a 1 discharge its RBL. A dummy row drives a tracking stage built from copies of the read stack, and when it trips it ends every read wordline. The sense enable (SAE) follows once the dummy wordline has fallen, so the bitlines are static when the comparators decide. Each comparator sets an SR latch, and the latch drives Q. The latch holds while the comparator is reset, so Q keeps the last word read through writes, deselected cycles and the precharge, until the next read.
+
+In a write, the write drivers drive the write bitline pair of each column and the write wordline (WWL) of the addressed row. WWL and the write drive end together, from the wordline enable at the falling edge of the gated clock.
+
+The reference string is enabled by the latched CE and draws no current while CE is low. VREF needs time to wake up after CE rises, so the first cycle after CE rises must be a write. The macro testbench follows that rule.
+
+### Reference and TRIM
+
+TRIM selects one tap of the string through a 4-to-16 decoder and one transmission gate. Code 15 passes VDD itself, and the lower codes step down the string to code 0 at 72/87 of VDD. TRIM is not registered, so it must be held steady while the macro is in use, and a new code must settle on VREF before the next read.
+
+## Trim procedure
+
+The trim search (rtl/eggbit_trim.sv) runs on the tester in test mode and drives the macro's inputs in place of the tester's own:
+
+1. Row 0 is written with zeros and row 15 with ones.
+2. For each code from 0 to 15, TRIM is set to the code, then row 0 and row 15 are read. The code passes when row 0 reads all zeros and row 15 reads all ones.
+3. The chosen code is the midpoint of the lowest and highest passing codes, rounded down. When no code passes, the search keeps the design-centre code 9.
+4. The tester programs the chosen code into TRIM and leaves test mode.
+
+The search raises three flags:
+
+| flag | set when |
+|---|---|
+| EMPTY | no code passes |
+| EDGE | the window reaches code 0 or code 15 |
+| BROKEN | the passing codes do not form one unbroken window |
+
+The search overwrites rows 0 and 15. The trim testbench also prints the reference error at the design-centre code, which is reported below as the error before trim.
+
+## Results
+
+Every table and plot below is written by scripts/datasheet.py from the records in doc/records, and each names the run that made its figures. The records are written by scripts/record.py from the last `signoff run` of both configurations and from the printouts of `make corners`. Each figure is one of:
+
+- model: from the real-number model
+- schematic: no drawn cell is in the testbench
+- column extracted: the drawn column is simulated from its extraction, while the decoder, control, reference, write drivers and registers stay schematic (signoff's own table calls these "on the schematic", because only the column is drawn)
+- layout: the testbench holds the drawn column alone
+
+A row with no figure is shown as not run, and it is never counted as met. The margin is the distance from the figure to the specification's limit, positive where the limit is met.
+
+### Specification
+
+<!-- generated by scripts/datasheet.py: rows -->
+Sign-off verdicts of CI on commit 8dff989: eggbit OPEN, eggbit_column PASS.
+
+| row | about and conditions | limit | figure | margin to the limit | status | netlist | run |
+|---|---|---|---|---|---|---|---|
+| function_tt | checkerboard and inverse on all 256 bits at 25 MHz, with the code the trim search chose in the same run (transistors, whole macro). At tt. | at most 0 bits | 0 bits at tt | +0 bits | met | column extracted | CI on commit 8dff989 |
+| function | checkerboard and inverse on all 256 bits at 25 MHz, with the code the trim search chose at that corner (transistors, whole macro). At every corner (tt, ss_cold, ff_hot, fs_cold, sf_hot). | at most 0 bits | 0 bits at tt, worst of 5 | +0 bits | met | column extracted | CI on commit 8dff989 |
+| access | clock edge to valid data, worse of 0 and 85 C (extracted column, rest of the macro as loads). At ss_cold, 0 and 85 C. | at most 10 ns | 8.550 ns at ss_cold, 0 C, worst of 2 | +1.450 ns | met | column extracted | CI on commit 8dff989 |
+| read_margin | bitline-to-reference difference at the sense edge, net of the sample's comparator offset, worse of stored 0 and 1, code from the search on the nominal macro (extracted column). At ss_cold, 0 and 85 C, 40 samples. | at least 40 mV | 59.34 mV at ss_cold, 85 C, sample 3, worst of 80 | +19.34 mV | met | column extracted | CI on commit 8dff989 |
+| reference_error | trimmed reference against the midpoint of the stored-0 and stored-1 bitline levels at the sense edge, at 1.35 V (transistors). At every corner (tt, ss_cold, ff_hot, fs_cold, sf_hot), 1.35 V. | at most 20 mV | 8.966 mV at ff_hot, 1.35 V, worst of 5 | +11.03 mV | met | column extracted | CI on commit 8dff989 |
+| hold_margin | hold static noise margin, smaller lobe of the butterfly (schematic cell). At ss_cold and ff_hot, 1.35 V, 85 C, 40 samples. | at least 250 mV | 501.9 mV at ff_hot, 85 C, 1.35 V, sample 18, worst of 80 | +251.9 mV | met | schematic | CI on commit 8dff989 |
+| power | supply power at 25 MHz with alternating checkerboard reads and writes (transistors, whole macro). At tt. | at most 0.3 mW | 0.2939 mW at tt | +0.006101 mW | met | column extracted | CI on commit 8dff989 |
+| low_voltage_margin | read margin of each of 40 samples at 1.2 V (extracted column). At tt, 1.2 V, 40 samples. | at least 0 mV | 44.98 mV at tt, 1.2 V, sample 18, worst of 40 | +44.98 mV | met (stretch) | column extracted | CI on commit 8dff989 |
+| low_voltage_reads | wrong reads of each of 40 samples at 1.2 V (extracted column). At tt, 1.2 V, 40 samples. | at most 0 bits | 0 bits at tt, 1.2 V, sample 1, worst of 40 | +0 bits | met (stretch) | column extracted | CI on commit 8dff989 |
+| standby_leakage | supply current with the clock stopped and the macro deselected (transistors, whole macro). At ff_hot. | at most 5 uA | 13.50 uA at ff_hot | -8.504 uA | missed (stretch) | column extracted | CI on commit 8dff989 |
+| model_agreement | read access time of the real-number model against the schematic's, from block benches at the same corner. At every corner (tt, ss_cold, ff_hot, fs_cold, sf_hot). | at most 15% | not run |  | not run |  |  |
+| trim_bench | self-checking bench of the trim search around the model (Icarus). At tt. | at most 0 | not run |  | not run |  |  |
+| trim_reset | outputs that are unknown after reset (Icarus). At tt. | at most 0 | not run |  | not run |  |  |
+| trim_routed | violations after detailed routing in the kit's stock OpenROAD flow. At tt. | at most 0 | not run |  | not run |  |  |
+| trim_setup_slow | worst setup slack at the slow corner with a 5% derate. At tt. | at least 0 ns | not run |  | not run |  |  |
+| trim_hold_slow | worst hold slack at the slow corner with a 5% derate. At tt. | at least 0 ns | not run |  | not run |  |  |
+| trim_setup_fast | worst setup slack at the fast corner with a 5% derate. At tt. | at least 0 ns | not run |  | not run |  |  |
+| trim_hold_fast | worst hold slack at the fast corner with a 5% derate. At tt. | at least 0 ns | not run |  | not run |  |  |
+| trim_derate | on-chip variation derate applied early and late in the flow's timing. At tt. | at least 5% | not run |  | not run |  |  |
+| column_read_margin | bitline-to-reference difference at the sense edge on the drawn column alone, without mismatch, worse of stored 0 and 1, at the code centred between the column's own window edges (extracted column). At every corner (tt, ss_cold, ff_hot). | at least 40 mV | 91.13 mV at ss_cold, worst of 3 | +51.13 mV | met | layout | CI on commit 8dff989 |
+
+Rows without a figure in CI on commit 8dff989, with the reason that the report of CI on commit 8dff989 gives:
+
+- model_agreement: there is no [[bench]] named model yet (pending: not built: the real-number model and its block-bench parameters come in a later step)
+- trim_bench: there is no [[bench]] named trim_rtl yet (pending: not built: the self-checking bench of the trim search around the model comes with the model)
+- trim_reset: there is no [[bench]] named trim_reset yet (pending: not built: the reset test of the trim search in Icarus comes with the logic bench)
+- trim_routed: there is no [[bench]] named trim_flow yet (pending: not built: the trim search has not been through the kit's OpenROAD flow yet)
+- trim_setup_slow: there is no [[bench]] named trim_flow yet (pending: not built: no OpenROAD flow run of the trim search yet)
+- trim_hold_slow: there is no [[bench]] named trim_flow yet (pending: not built: no OpenROAD flow run of the trim search yet)
+- trim_setup_fast: there is no [[bench]] named trim_flow yet (pending: not built: no OpenROAD flow run of the trim search yet)
+- trim_hold_fast: there is no [[bench]] named trim_flow yet (pending: not built: no OpenROAD flow run of the trim search yet)
+- trim_derate: there is no [[bench]] named trim_flow yet (pending: not built: no OpenROAD flow run of the trim search yet)
+
+Other open items of CI on commit 8dff989:
+
+| configuration | check | item | status | signoff's text | pending |
+|---|---|---|---|---|---|
+| eggbit | faults | bitcell_pullup_gate | fail | no item of spec:hold_margin went from pass to fail; see build/signoff/eggbit/faults/bitcell_pullup_gate | listed miss: a diode-connected Q-side pull-up (gate on its own drain) leaves the hold butterfly at 337.2 mV (ss, 1.35 V, 85 C) and 319.7 mV (ff, 1.35 V, 85 C), above the specification's 250 mV (row hold_margin), so the hold row does not see this slip (signoff sim signoff/eggbit.toml hold --corner C --samples 0 --at vdd=1.35 --at temp=85 on the patched copy) |
+<!-- end of rows -->
+
+### Read margin
+
+<!-- generated by scripts/datasheet.py: margin -->
+| condition | rows | samples | search code | margin, least to greatest | offset sigma | wrong reads |
+|---|---|---|---|---|---|---|
+| ss_cold, 0 C | read_margin | 40 | 7 | 66.04 to 92.11 mV | 9.576 mV | 0 |
+| ss_cold, 85 C | read_margin | 40 | 9 | 59.34 to 76.52 mV | 7.797 mV | 0 |
+| tt, 1.2 V | low_voltage_margin, low_voltage_reads | 40 | 8 | 44.98 to 74.15 mV | 7.952 mV | 0 |
+
+![Read margin of every sample](plots/read_margin.png)
+
+Read margin of every margin-bench sample, from doc/records/margin_samples.csv (CI on commit 8dff989). The offset sigma is the sample standard deviation of the offsets that the bench found.
+<!-- end of margin -->
+
+### Trim windows
+
+The error after trim is the reference against the midpoint of the stored-0 and stored-1 bitline levels at the sense edge.
+
+<!-- generated by scripts/datasheet.py: trim -->
+Searches of the trim bench at 1.35 V and of the macro bench at each corner's own supply (CI on commit 8dff989):
+
+| trim bench | code | window | flags | macro bench | code | window | flags | wrong bits |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.35 V | 9 | 4 to 14 | none | 1.8 V, 27 C | 9 | 5 to 13 | none | 0 in 48 reads |
+| ss_cold, 1.35 V | 8 | 3 to 14 | none | 1.35 V, 0 C | 8 | 3 to 14 | none | 0 in 48 reads |
+| ff_hot, 1.35 V | 9 | 6 to 13 | none | 1.95 V, 85 C | 10 | 6 to 14 | none | 0 in 48 reads |
+| fs_cold, 1.35 V | 10 | 6 to 14 | none | 1.35 V, 0 C | 10 | 6 to 14 | none | 0 in 48 reads |
+| sf_hot, 1.35 V | 9 | 5 to 13 | none | 1.35 V, 85 C | 9 | 5 to 13 | none | 0 in 48 reads |
+
+Levels at the sense edge in the trim bench (CI on commit 8dff989):
+
+| corner | swing | stored-0 lift | RBL, stored 0 | RBL, stored 1 | REFC, stored 0 | REFC, stored 1 | error after trim | error before trim |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.35 V | 164.1 mV | 25.95 mV | 1.376 V | 1.212 V | 1.297 V | 1.286 V | 2.515 mV | 2.756 mV |
+| ss_cold, 1.35 V | 189.3 mV | 24.24 mV | 1.374 V | 1.185 V | 1.271 V | 1.274 V | 7.221 mV | 2.790 mV |
+| ff_hot, 1.35 V | 130.9 mV | 27.55 mV | 1.378 V | 1.247 V | 1.308 V | 1.298 V | 8.966 mV | 9.364 mV |
+| fs_cold, 1.35 V | 149.3 mV | 28.09 mV | 1.378 V | 1.229 V | 1.317 V | 1.291 V | 0.6480 mV | 8.159 mV |
+| sf_hot, 1.35 V | 170.7 mV | 30.10 mV | 1.380 V | 1.209 V | 1.298 V | 1.279 V | 6.184 mV | 6.234 mV |
+
+![Trim window and chosen code at each corner](plots/trim_window.png)
+
+Passing window and chosen code at each corner, from doc/records/trim_windows.csv and doc/records/macro_search.csv (CI on commit 8dff989).
+<!-- end of trim -->
+
+### Supply, temperature and devices
+
+`make corners` runs the access and macro testbenches at ss, tt and ff devices, 1.35 and 1.95 V, and 0 and 85 C, outside CI. The devices take the passives of their configuration's corner (high at ss_cold, low at ff_hot). A cell is green when its figure meets the specification's limit for the access or function row and red when it does not or its run failed.
+
+<!-- generated by scripts/datasheet.py: shmoo -->
+The table holds 16 of 24 cells, from single make corners targets before commit 8dff989.
+
+| devices | supply | access at 0 C | macro at 0 C | access at 85 C | macro at 85 C |
+|---|---|---|---|---|---|
+| ss | 1.35 V | 8.418 ns | pass | 7.663 ns | pass |
+| ss | 1.95 V | 3.518 ns | not run | 3.747 ns | not run |
+| tt | 1.35 V | 6.562 ns | not run | 6.153 ns | not run |
+| tt | 1.95 V | 3.000 ns | pass | 3.174 ns | not run |
+| ff | 1.35 V | 5.266 ns | not run | 5.033 ns | not run |
+| ff | 1.95 V | 2.614 ns | not run | 2.768 ns | pass |
+
+![Shmoo of supply against temperature and devices](plots/shmoo.png)
+
+![Access time at each corner and supply](plots/access.png)
+
+Both plots from doc/records/corners.csv (single make corners targets before commit 8dff989).
+<!-- end of shmoo -->
+
+### Drawn column
+
+The column layout below is drawn by layout/eggbit_column.tcl and plotted by scripts/layout_png.py, with wells, diffusion, poly, li and the three metals shown.
+
+![Layout of the drawn column](column_layout.png)
+
+<!-- generated by scripts/datasheet.py: layout -->
+| figure | value | configuration | run |
+|---|---|---|---|
+| area of the drawn column | 1420 um2 | eggbit_column | CI on commit 8dff989 |
+| wiring capacitance extracted from the drawn column | 307.9 fF | eggbit_column | CI on commit 8dff989 |
+<!-- end of layout -->
+
+## Regenerating
+
+The records and plots are committed with their generators. After a `signoff run` of both configurations:
+
+```
+make record RUN="CI on commit abc1234"
+make datasheet
+```
+
+`make record` refuses to run without RUN and stops with the name of any missing report, figure or log line. It reads build/signoff by default (`SIGNOFF_BUILD`). When build/corners exists (`CORNERS_BUILD`) it also records the corners, which need their own run name in `CORNERS_RUN`, because they are seldom run on the state of the sign-off run. Without that folder the corners record is kept as it was. `make datasheet` reads only doc/records and the two limits files. It stops with the name of any missing or garbled record before it writes anything, and it rewrites only the text between the markers in this file.
