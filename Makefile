@@ -16,7 +16,7 @@ JOBS       ?= 6
 # The drawn column, which every bench that instantiates it simulates extracted
 COLUMN_BUILT := build/layout/eggbit_column.gds
 
-.PHONY: all netlist rtl logic macro trim mc corners test pytest signoff untrimmed pending clean column flow record datasheet
+.PHONY: all netlist rtl logic macro trim mc corners test pytest signoff untrimmed pending clean column flow record datasheet model
 
 all: netlist rtl
 
@@ -62,6 +62,12 @@ macro: netlist rtl
 
 trim: netlist rtl
 	signoff sim signoff/eggbit.toml trim --corner tt
+
+# The model bench's summary line is cut short, so its whole printout (access
+# times, error and every fitted parameter) is shown from the run's own log.
+model: netlist $(COLUMN_BUILT)
+	signoff sim signoff/eggbit.toml model --corner tt --out build/model
+	@cat build/model/spec/model/tt/command.log
 
 # TRIM SEARCH FLOW
 # The kit's stock OpenROAD flow on the trim search, at the slow and fast

@@ -26,9 +26,9 @@ in ``signoff/pending``.
        stored-1 level stays above code 0. The search flags EDGE and BROKEN
        windows as well as EMPTY.
      - ``trim`` bench (row reference_error, with the lowest and highest passing
-       codes and the flags printed), at every corner. The RTL cases for windows
-       at code 0, at code 15, empty and with a gap are pending with the logic
-       bench.
+       codes and the flags printed), at every corner. ``trim_rtl`` bench (row
+       trim_bench): windows at code 0, at code 15, empty, with a gap and of one
+       code, made on the real-number model.
    * - A write had no hold time. Input latches opened at the falling edge, when
        the tester changes A and D, and at ff_hot the new data reached the write
        drivers before the old row's write wordline fell.
@@ -69,13 +69,13 @@ in ``signoff/pending``.
        minutes, not one, and 120 sample runs came to about 70 minutes on
        8 cores.
      - medium
-     - Cells are set by ``.ic`` instead of written in the margin bench, and the
-       nominal search runs once for each corner and condition and is reused by
-       every sample. The first timed runs were still far over: a sample takes
-       several minutes and the whole macro deck about an hour a corner, so the
-       margin bench runs outside CI (``make mc``) and every bench is timed.
-     - CPU time of each bench, recorded in ``doc/cpu_time.md``; row read_margin
-       pending.
+     - Cells are set by ``.ic`` instead of written in the margin bench, whose
+       slice carries the other 15 columns' bus load as 15-wide devices. Each
+       sample runs its own search, which uses the trapezoidal rule, and the
+       macro bench reads each checkerboard word in its inverse pass. Every
+       bench is timed.
+     - CPU time of each bench, recorded in ``doc/cpu_time.md``. The margin
+       bench now runs in CI (row read_margin), each sample with its own search.
    * - The macro bench passes with an address decoder that reaches only half the
        rows. With A[3] wired to A[2], rows 0 and 8 alias, and both the
        checkerboard and a pass that reads each row right after writing it give
