@@ -187,11 +187,16 @@ keeps those findings.
      - high
      - The model compares each bitline level with R(k) plus the column
        reference's lift, net of offset.
-     - Pending with the model.
+     - ``trim_rtl`` bench (row trim_bench): the trim search on the model finds
+       the window that its parameters set, including EDGE, EMPTY and BROKEN
+       windows. ``model`` bench (row model_agreement) at every corner.
    * - The fault that must move the model had nothing to fail.
      - medium
      - The fault names a row or the project's own test.
-     - Pending with the model.
+     - Fault ``track_stack_length`` (a tracking-stage read-stack copy at the
+       wrong length) moves the model's fitted t_sae_ns and slew_v_per_ns. It
+       names row model_agreement, which the model keeps met, so it is a listed
+       miss in ``signoff/pending`` with its figures.
    * - Neighbour coupling was not measured, and the column had no limits of
        its own.
      - high
