@@ -10,6 +10,9 @@ Times on the 8-core, 24 GiB machine, one ngspice thread a run. "CPU" is user tim
 | power | tt | 1 | 533 s CPU (9.3 min wall) | 3.5 GB | `sim power tt` |
 | margin | ss_cold at 0 and 85 C, tt at 1.2 V | 120 (40 at each) | 106 s CPU a sample at ss_cold, 0 C, its own trim search included (212 s for 2 samples run two at once with about eight other simulations); 115 s a sample at tt, 1.2 V | 0.8 GB | `sim margin ss_cold --at temp=0 --at vdd=1.35 --samples 2 -j 2`; `sim margin tt --at vdd=1.2 --at temp=27 --samples 2 -j 2` |
 | standby | ff_hot | 1 | 101 s CPU (2.3 min wall) | 3.5 GB | `sim standby ff_hot` |
+| model | each of 5 | 5 | 50 to 58 s CPU (54.1 s at ss_cold), two runs at once | 0.96 GB | `sim model C` |
+| trim_flow | none | 1 | 177 s CPU, 2 min 9 s wall, the flow at two threads | 0.66 GB | `sim trim_flow tt` |
+| trim_rtl, trim_reset | none | 1 each | a few seconds (Icarus) | small | `sim trim_rtl tt`, `sim trim_reset tt` |
 | hold | ss_cold and ff_hot, 1.35 V, 85 C | 80 | about 1 s CPU a sample (22 to 24 s for 40 samples) | 0.1 GB | runs of the note Block benches at the crossings |
 | column (own configuration) | tt, ss_cold, ff_hot | 3 | 47 s CPU at tt | 0.5 GB | `signoff sim signoff/eggbit_column.toml column --corner tt` |
 | refc | ss_cold, ff_hot at 1.35 V | outside CI | 284 s CPU at ss_cold, 278 s at ff_hot | 1.6 GB | `sim refc C --at vdd=1.35` |
