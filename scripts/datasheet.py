@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 GENERATOR = "scripts/datasheet.py"
-NETLISTS = ["model", "schematic", "column extracted", "layout"]
+NETLISTS = ["model", "model against column extracted", "RTL and model (Icarus)", "RTL (Icarus)", "standard cells (OpenROAD)", "schematic", "column extracted", "layout"]
 CORNER_STATES = ["done", "failed", "not run"]
 
 # RECORD LAYOUT

@@ -118,7 +118,19 @@ def run_folder(configuration_folder, bench, where):
 
 # signoff labels a bench that holds the extracted column "schematic" when the
 # rest of the macro is schematic, so the run's own cell netlist decides.
+# Benches whose figures come from no transistor netlist, or from the model
+# against one, are named by what they run.
+BENCH_NETLISTS = {
+    "model": "model against column extracted",
+    "trim_rtl": "RTL and model (Icarus)",
+    "trim_reset": "RTL (Icarus)",
+    "trim_flow": "standard cells (OpenROAD)",
+}
+
+
 def netlist_of(configuration_folder, bench, value):
+    if bench in BENCH_NETLISTS:
+        return BENCH_NETLISTS[bench]
     if value["netlist"] == "layout":
         return "layout"
     if value["netlist"] != "schematic":

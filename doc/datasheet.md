@@ -61,6 +61,9 @@ Every table and plot below is written by scripts/datasheet.py from the records i
 - schematic: no drawn cell is in the testbench
 - column extracted: the drawn column is simulated from its extraction, while the decoder, control, reference, write drivers and registers stay schematic (signoff's own table calls these "on the schematic", because only the column is drawn)
 - layout: the testbench holds the drawn column alone
+- model against column extracted: the real-number model, fitted from block testbenches at the same corner, compared with a one-column slice that holds the extracted column
+- RTL and model (Icarus), RTL (Icarus): the trim search's own testbenches, with no process corner
+- standard cells (OpenROAD): the trim search after the kit's stock flow on sky130hd, timed at its slow and fast corners
 
 A row with no figure is shown as not run, and it is never counted as met. The margin is the distance from the figure to the specification's limit, positive where the limit is met.
 
