@@ -165,14 +165,16 @@ pending:
 
 # DATASHEET
 # The records in doc/records carry the name of the run that made them. The
-# corners are run outside CI and seldom on the state of the sign-off run, so
-# they take their own name, and an old corners record stays when there is no
-# corners folder.
+# corners and make mc are run outside CI and seldom on the state of the
+# sign-off run, so each takes its own name (CORNERS_RUN, MC_RUN), and an old
+# record stays when its folder is missing.
 SIGNOFF_BUILD ?= build/signoff
 CORNERS_BUILD ?= build/corners
+MC_BUILD ?= build/mc
 record:
 	@test -n "$(RUN)" || { echo 'record: name the run, as in make record RUN="CI on commit abc1234"'; exit 1; }
-	python3 scripts/record.py --run "$(RUN)" --signoff $(SIGNOFF_BUILD) --corners $(CORNERS_BUILD) --corners-run "$(CORNERS_RUN)"
+	python3 scripts/record.py --run "$(RUN)" --signoff $(SIGNOFF_BUILD) --corners $(CORNERS_BUILD) --corners-run "$(CORNERS_RUN)" \
+	  --mc $(MC_BUILD) --mc-run "$(MC_RUN)"
 
 datasheet:
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib

@@ -10,6 +10,7 @@ from pathlib import Path
 GENERATOR = "scripts/datasheet.py"
 NETLISTS = ["model", "model against column extracted", "RTL and model (Icarus)", "RTL (Icarus)", "standard cells (OpenROAD)", "schematic", "column extracted", "layout"]
 CORNER_STATES = ["done", "failed", "not run"]
+SAMPLE_STATES = ["done", "no result"]
 
 # RECORD LAYOUT
 # Each column is (name, kind); a kind ending in "?" may be empty.
@@ -35,6 +36,13 @@ RECORDS = {
     "corners.csv": [("bench", "text"), ("devices", "text"), ("corner", "text"), ("supply_v", "number"),
                     ("temp_c", "number"), ("state", "corner state"), ("value", "number?"), ("unit", "text"),
                     ("exit_status", "count?")],
+}
+# make mc is run by hand, so its record may be missing.
+OPTIONAL_RECORDS = {
+    "mc_samples.csv": [("condition", "text"), ("sample", "count"), ("state", "sample state"),
+                       ("trim_code", "code?"), ("trim_lowest", "code?"), ("trim_highest", "code?"),
+                       ("trim_edge", "flag?"), ("trim_broken", "flag?"), ("offset_mv", "number?"),
+                       ("margin_mv", "number?"), ("read_errors", "count?")],
 }
 # A sign-off run with nothing open has no open item.
 MAY_BE_EMPTY = {"open_items.csv", "figures.csv"}
@@ -90,6 +98,10 @@ def convert(kind, text):
         if text not in CORNER_STATES:
             raise Garbled(f"'{text}' is not one of {', '.join(CORNER_STATES)}")
         return text
+    if kind == "sample state":
+        if text not in SAMPLE_STATES:
+            raise Garbled(f"'{text}' is not one of {', '.join(SAMPLE_STATES)}")
+        return text
     raise ValueError(kind)
 
 
@@ -127,6 +139,23 @@ def read_records(folder):
     for row in records["corners.csv"][1]:
         if row["state"] == "done" and row["value"] is None:
             fail(f"{folder / 'corners.csv'}: {row['bench']} at {row['devices']}, {row['supply_v']} V, {row['temp_c']} C is done but has no figure")
+
+    for name, columns in OPTIONAL_RECORDS.items():
+        records[name] = read_record(folder / name, columns) if (folder / name).exists() else None
+    if records["mc_samples.csv"]:
+        path = folder / "mc_samples.csv"
+        figures = [name for name, _ in OPTIONAL_RECORDS["mc_samples.csv"][3:]]
+        seen = set()
+        for row in records["mc_samples.csv"][1]:
+            sample = f"sample {row['sample']} at {row['condition']}"
+            if (row["condition"], row["sample"]) in seen:
+                fail(f"{path}: {sample} is listed twice")
+            seen.add((row["condition"], row["sample"]))
+            empty = [name for name in figures if row[name] is None]
+            if row["state"] == "done" and empty:
+                fail(f"{path}: {sample} is done but has no {', '.join(empty)}")
+            if row["state"] == "no result" and len(empty) != len(figures):
+                fail(f"{path}: {sample} has no result but has figures")
     return records
 
 
@@ -330,6 +359,62 @@ def margin_block(specifications, records):
     return lines
 
 
+def read_margin_limit(specifications):
+    spec = next((spec for spec in specifications if spec["name"] == "read_margin"), None)
+    if spec is None or "min" not in spec:
+        fail("no row read_margin with a min in the limits files")
+    return spec["min"]
+
+
+def mc_conditions(samples):
+    return sorted({sample["condition"] for sample in samples}, key=[sample["condition"] for sample in samples].index)
+
+
+def mean_text(values):
+    return f"{figure_text(statistics.mean(values))} mV" if values else "none"
+
+
+def sigma_text(values):
+    if len(values) < 2:
+        return "one sample" if values else "none"
+    return f"{figure_text(statistics.stdev(values))} mV"
+
+
+def mc_block(specifications, records):
+    if records["mc_samples.csv"] is None:
+        return ["`make mc` has no record in doc/records (no mc_samples.csv)."]
+    run, samples = records["mc_samples.csv"]
+    limit = read_margin_limit(specifications)
+    lines = []
+    for condition in mc_conditions(samples):
+        chosen = [sample for sample in samples if sample["condition"] == condition]
+        done = [sample for sample in chosen if sample["state"] == "done"]
+        margins = [sample["margin_mv"] for sample in done]
+        offsets = [sample["offset_mv"] for sample in done]
+        if done:
+            least = min(done, key=lambda sample: (sample["margin_mv"], sample["sample"]))
+            worst_text = f"{figure_text(least['margin_mv'])} mV at sample {least['sample']}"
+        else:
+            worst_text = "none"
+        body = [
+            ["samples done", len(done)],
+            ["samples without a result", len(chosen) - len(done)],
+            ["worst margin", worst_text],
+            ["mean margin", mean_text(margins)],
+            ["margin sigma", sigma_text(margins)],
+            ["mean offset", mean_text(offsets)],
+            ["offset sigma", sigma_text(offsets)],
+            [f"samples below the specification's {setting_text(limit)} mV", sum(margin < limit for margin in margins)],
+            ["samples with wrong reads", sum(sample["read_errors"] > 0 for sample in done)],
+        ]
+        lines += [f"{where_text(condition)}:", ""]
+        lines += table(["figure", "value"], body)
+        lines.append("")
+    lines += ["![Read margin of every finished make mc sample](plots/mc_margin.png)", "",
+              f"From doc/records/mc_samples.csv ({run}). Each sigma is the sample standard deviation over the finished samples."]
+    return lines
+
+
 def flags_text(row):
     flags = [name for name, key in (("EMPTY", "trim_empty"), ("EDGE", "trim_edge"), ("BROKEN", "trim_broken")) if row.get(key)]
     return ", ".join(flags) or "none"
@@ -431,6 +516,7 @@ def layout_block(specifications, records):
 BLOCKS = {
     "rows": rows_block,
     "margin": margin_block,
+    "mc": mc_block,
     "trim": trim_block,
     "shmoo": shmoo_block,
     "layout": layout_block,
@@ -486,6 +572,32 @@ def plot_margin(plt, specifications, records, path):
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0.0, 0.88))
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, path, "doc/records/margin_samples.csv", run, "Read margin histogram")
+    plt.close(figure)
+
+
+def plot_mc(plt, specifications, records, path):
+    run, samples = records["mc_samples.csv"]
+    limit = read_margin_limit(specifications)
+    done = [sample for sample in samples if sample["state"] == "done"]
+    margins = [sample["margin_mv"] for sample in done]
+    low = math.floor(min(margins + [limit]) / 5) * 5
+    high = math.ceil(max(margins + [limit]) / 5) * 5 + 5
+    bins = [low + 2.5 * step for step in range(int((high - low) / 2.5) + 1)]
+
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for condition in mc_conditions(samples):
+        values = [sample["margin_mv"] for sample in done if sample["condition"] == condition]
+        others = sum(sample["condition"] == condition for sample in samples) - len(values)
+        label = f"{where_text(condition)} ({len(values)} done, {others} without a result)"
+        axes.hist(values, bins=bins, histtype="step", linewidth=1.5, label=label)
+    axes.axvline(limit, color="0.3", linestyle="--", linewidth=1)
+    axes.text(limit, axes.get_ylim()[1] * 0.97, f" read_margin {setting_text(limit)} mV", fontsize=7, va="top", color="0.3")
+    axes.set_xlabel("read margin (mV)")
+    axes.set_ylabel("samples")
+    axes.set_title("Read margin of each make mc sample", fontsize=10)
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0.0, 0.88))
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, path, "doc/records/mc_samples.csv", run, "Read margin histogram of make mc")
     plt.close(figure)
 
 
@@ -615,6 +727,12 @@ def main():
     plot_trim(plt, specifications, records, plots / "trim_window.png")
     plot_shmoo(plt, specifications, records, plots / "shmoo.png")
     plot_access(plt, specifications, records, plots / "access.png")
+    # The make mc plot is removed when its record is missing, to avoid a stale
+    # plot in doc/plots.
+    if records["mc_samples.csv"]:
+        plot_mc(plt, specifications, records, plots / "mc_margin.png")
+    elif (plots / "mc_margin.png").exists():
+        (plots / "mc_margin.png").unlink()
     doc.write_text(document)
     print(f"datasheet: wrote {doc} and the plots in {plots}")
 

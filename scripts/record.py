@@ -73,12 +73,20 @@ def read_text(path):
 
 
 # LIMITS
-def row_benches(limits_path):
+def read_limits(limits_path):
     if not limits_path.is_file():
         fail(f"missing {limits_path}")
     with open(limits_path, "rb") as handle:
-        limits = tomllib.load(handle)
+        return tomllib.load(handle)
+
+
+def row_benches(limits_path):
+    limits = read_limits(limits_path)
     return {spec["name"]: spec["figure"].split(".")[0] for spec in limits.get("spec", [])}
+
+
+def corner_names(limits_path):
+    return [corner["name"] for corner in read_limits(limits_path).get("corner", [])]
 
 
 # SIGNOFF RUN
@@ -150,16 +158,18 @@ def log_figures(path, figures):
             fail(f"{path} prints no {name}")
         if len(matches) > 1:
             fail(f"{path} prints {name} {len(matches)} times")
-        text_value = matches[0]
-        if kind is int:
-            if not re.fullmatch(r"-?\d+", text_value):
-                fail(f"{path}: {name} '{text_value}' is not a whole number")
-            found[name] = int(text_value)
-        else:
-            if not is_number(text_value):
-                fail(f"{path}: {name} '{text_value}' is not a number")
-            found[name] = float(text_value)
+        found[name] = figure_value(path, name, kind, matches[0])
     return found
+
+
+def figure_value(path, name, kind, text_value):
+    if kind is int:
+        if not re.fullmatch(r"-?\d+", text_value):
+            fail(f"{path}: {name} '{text_value}' is not a whole number")
+        return int(text_value)
+    if not is_number(text_value):
+        fail(f"{path}: {name} '{text_value}' is not a number")
+    return float(text_value)
 
 
 def bench_runs(configuration_folder, values, benches, bench):
@@ -340,6 +350,78 @@ def record_corners(corners_folder, run):
     return csv_text(run, columns, rows)
 
 
+# MAKE MC SAMPLES
+# margin.tcl prints the five search lines before the sample's own ngspice run
+# and the other three after it. A log that holds the search lines and nothing
+# else is a sample stopped during that run, so it counts as a sample without
+# a result rather than a garbled log.
+SEARCH_FIGURES = [name for name, _ in MARGIN_FIGURES[:5]]
+
+
+def read_sample(folder):
+    path = folder / "command.log"
+    if not path.is_file():
+        return "no result", {}, ""
+    text = read_text(path)
+    found = {}
+    for name, kind in MARGIN_FIGURES:
+        matches = re.findall(rf"^{name} =(.*)$", text, re.MULTILINE)
+        if len(matches) > 1:
+            fail(f"{path} prints {name} {len(matches)} times")
+        if matches:
+            found[name] = figure_value(path, name, kind, matches[0].strip())
+    other = [line.strip() for line in text.splitlines()
+             if line.strip() and not re.match(rf"({'|'.join(name for name, _ in MARGIN_FIGURES)}) =", line)]
+
+    if len(found) == len(MARGIN_FIGURES):
+        return "done", found, ""
+    if not found:
+        return "no result", {}, other[0] if other else ""
+    if list(found) == SEARCH_FIGURES and not other:
+        return "no result", {}, ""
+    missing = [name for name, _ in MARGIN_FIGURES if name not in found]
+    stray = f", and its other text begins '{other[0][:80]}'" if other else ""
+    fail(f"{path}: garbled log, it prints {', '.join(found)} but no {', '.join(missing)}{stray}")
+
+
+def sample_name(folder, corners):
+    match = re.fullmatch(r"(.+?)((?:_[a-z]+_-?[\d.]+)*)_sample_(\d+)", folder.name)
+    if not match or match[1] not in corners:
+        fail(f"{folder} is not the folder of a margin sample at a corner of {CONFIGURATIONS['eggbit']}")
+    words = [match[1]]
+    for name, value in re.findall(r"_([a-z]+)_(-?[\d.]+)", match[2]):
+        if not is_number(value):
+            fail(f"{folder}: {name} '{value}' is not a number")
+        words.append(f"{name}={number(float(value))}")
+    return " ".join(words), int(match[3])
+
+
+def record_mc(mc_folder, run, corners):
+    rows, seen, order = [], {}, []
+    for folder in sorted(mc_folder.glob("*/spec/margin/*")):
+        if not folder.is_dir():
+            continue
+        condition, sample = sample_name(folder, corners)
+        if (condition, sample) in seen:
+            fail(f"{folder} and {seen[condition, sample]} are both sample {sample} at {condition}")
+        seen[condition, sample] = folder
+        if condition not in order:
+            order.append(condition)
+        state, found, note = read_sample(folder)
+        if note:
+            print(f"record: {folder} has no result, and its log begins '{note[:80]}'")
+        figures = [found[name] if kind is int else number(found[name]) for name, kind in MARGIN_FIGURES] if found else [""] * len(MARGIN_FIGURES)
+        rows.append([condition, sample, state] + figures)
+    if not rows:
+        fail(f"{mc_folder} holds no margin sample (no folder {mc_folder}/NAME/spec/margin/CONDITION_sample_K)")
+
+    rows.sort(key=lambda row: (order.index(row[0]), row[1]))
+    for condition in order:
+        states = [row[2] for row in rows if row[0] == condition]
+        print(f"record: make mc at {condition}: {states.count('done')} samples done, {states.count('no result')} without a result")
+    return csv_text(run, ["condition", "sample", "state"] + [name for name, _ in MARGIN_FIGURES], rows)
+
+
 def run_label(text, variable, example):
     label = " ".join(text.split())
     if not label:
@@ -350,12 +432,19 @@ def run_label(text, variable, example):
     return label
 
 
+def keep(record, folder):
+    state = f"kept {record} as it was" if record.exists() else f"wrote no {record}"
+    print(f"record: no folder {folder}, so {state}")
+
+
 def main():
     parser = argparse.ArgumentParser(prog="scripts/record.py")
     parser.add_argument("--run", default="")
     parser.add_argument("--signoff", default="build/signoff")
     parser.add_argument("--corners", default="build/corners")
     parser.add_argument("--corners-run", default="")
+    parser.add_argument("--mc", default="build/mc")
+    parser.add_argument("--mc-run", default="")
     parser.add_argument("--records", default="doc/records")
     arguments = parser.parse_args()
 
@@ -363,16 +452,20 @@ def main():
     records = record_signoff(Path(arguments.signoff), run)
 
     corners_folder = Path(arguments.corners)
+    mc_folder = Path(arguments.mc)
     records_folder = Path(arguments.records)
-    # The corners are run by hand and seldom on the state of the sign-off run,
-    # so they carry their own run name, and an old corners.csv is kept when
-    # there is no corners folder.
+    # The corners and make mc are run by hand and seldom on the state of the
+    # sign-off run, so they carry their own run names, and an old record is
+    # kept when its folder is missing.
     if corners_folder.is_dir():
         records["corners.csv"] = record_corners(corners_folder, run_label(arguments.corners_run, "CORNERS_RUN", "make corners on commit abc1234"))
     else:
-        kept = records_folder / "corners.csv"
-        state = f"kept {kept} as it was" if kept.exists() else f"wrote no {kept}"
-        print(f"record: no folder {corners_folder}, so {state}")
+        keep(records_folder / "corners.csv", corners_folder)
+    if mc_folder.is_dir():
+        corners = corner_names(Path(CONFIGURATIONS["eggbit"]))
+        records["mc_samples.csv"] = record_mc(mc_folder, run_label(arguments.mc_run, "MC_RUN", "make mc on commit abc1234, stopped after 120 samples"), corners)
+    else:
+        keep(records_folder / "mc_samples.csv", mc_folder)
 
     records_folder.mkdir(parents=True, exist_ok=True)
     for name, text in records.items():

@@ -80,11 +80,11 @@ def test_row_without_figure_is_not_run():
     assert (row["figure"], row["status"], row["margin to the limit"]) == ("not run", "not run", "")
 
 
-def run(records, tmp_path):
+def run(records, tmp_path, limits=CASE / "limits.toml"):
     doc = tmp_path / "datasheet.md"
     shutil.copy(CASE / "datasheet.md", doc)
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), "--records", str(records), "--limits", str(CASE / "limits.toml"),
+        [sys.executable, str(SCRIPT), "--records", str(records), "--limits", str(limits),
          "--doc", str(doc), "--plots", str(tmp_path / "plots")],
         capture_output=True, text=True, cwd=ROOT,
     )
@@ -119,6 +119,10 @@ def test_missing_record_fails(tmp_path, name):
         ("trim_windows.csv", 3, "tt vdd=1.35,16,4,14,0,0,0,164.051,25.952,1.375952,1.211901,1.296934,1.285889,2.515,2.756"),
         ("margin_samples.csv", 4, "tt,2,7,1,14,0,0,2.97,,0"),
         ("corners.csv", 3, "access,tt,tt,1.35,0,done,,ns,"),
+        ("mc_samples.csv", 3, "ss_cold temp=0 vdd=1.35,1,done,7,1,14,0,0,13.0,,0"),
+        ("mc_samples.csv", 5, "ss_cold temp=0 vdd=1.35,3,no result,7,1,14,0,0,,,"),
+        ("mc_samples.csv", 5, "ss_cold temp=0 vdd=1.35,3,stopped,,,,,,,,"),
+        ("mc_samples.csv", 5, "ss_cold temp=0 vdd=1.35,2,no result,,,,,,,,"),
     ],
 )
 def test_garbled_line_fails(tmp_path, name, line, text):
@@ -129,3 +133,97 @@ def test_garbled_line_fails(tmp_path, name, line, text):
     result = run(folder, tmp_path)
     assert result.returncode != 0
     assert result.stderr.startswith("datasheet:") and name in result.stderr
+
+
+# make mc: the worst margin is first at ss_cold and last at tt.
+def mc_tables(records, specifications=None):
+    specifications = specifications or datasheet.read_limits([CASE / "limits.toml"])
+    tables, name = {}, None
+    for line in datasheet.mc_block(specifications, records):
+        if line.endswith(":"):
+            name = line[:-1]
+            tables[name] = {}
+        elif line.startswith("| ") and name:
+            words = [word.strip() for word in line.strip("|").split("|")]
+            if words[0] != "figure":
+                tables[name][words[0]] = words[1]
+    return tables
+
+
+def test_mc_known_answer():
+    tables = mc_tables(datasheet.read_records(CASE))
+    assert tables["ss_cold, 0 C, 1.35 V"] == {
+        "samples done": "2", "samples without a result": "1", "worst margin": "37.50 mV at sample 1",
+        "mean margin": "44.75 mV", "margin sigma": "10.25 mV", "mean offset": "8 mV", "offset sigma": "7.071 mV",
+        "samples below the specification's 40 mV": "1", "samples with wrong reads": "0",
+    }
+    assert tables["tt, 1.2 V, 27 C"] == {
+        "samples done": "3", "samples without a result": "0", "worst margin": "41 mV at sample 3",
+        "mean margin": "49 mV", "margin sigma": "10.58 mV", "mean offset": "1 mV", "offset sigma": "5 mV",
+        "samples below the specification's 40 mV": "0", "samples with wrong reads": "1",
+    }
+
+
+def mc_sample(sample, margin, state="done"):
+    if state != "done":
+        return {"condition": "tt", "sample": sample, "state": state, "offset_mv": None, "margin_mv": None, "read_errors": None}
+    return {"condition": "tt", "sample": sample, "state": state, "offset_mv": 0.0, "margin_mv": margin, "read_errors": 0}
+
+
+@pytest.mark.parametrize(
+    "samples, worst",
+    [
+        ([mc_sample(1, 38.0), mc_sample(2, 55.0)], "38 mV at sample 1"),
+        ([mc_sample(1, 55.0), mc_sample(2, 38.0)], "38 mV at sample 2"),
+        ([mc_sample(1, None, "no result"), mc_sample(2, 55.0), mc_sample(3, 38.0)], "38 mV at sample 3"),
+        ([mc_sample(1, None, "no result")], "none"),
+    ],
+)
+def test_mc_worst_in_either_order(samples, worst):
+    tables = mc_tables({"mc_samples.csv": ("make mc", samples)})
+    assert tables["tt"]["worst margin"] == worst
+
+
+def test_mc_without_record():
+    lines = datasheet.mc_block([], {"mc_samples.csv": None})
+    assert lines == ["`make mc` has no record in doc/records (no mc_samples.csv)."]
+
+
+def test_mc_needs_the_read_margin_limit(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text((CASE / "limits.toml").read_text().replace('name = "read_margin"', 'name = "other_margin"'))
+    folder = records_copy(tmp_path)
+    result = run(folder, tmp_path, limits)
+    assert result.returncode != 0
+    assert "read_margin" in result.stderr
+
+
+def written(records, tmp_path):
+    doc = tmp_path / "datasheet.md"
+    shutil.copy(CASE / "datasheet.md", doc)
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "--records", str(records), "--limits", str(CASE / "limits.toml"),
+         "--doc", str(doc), "--plots", str(tmp_path / "plots")],
+        capture_output=True, text=True, cwd=ROOT,
+    )
+    assert result.returncode == 0, result.stderr
+    return doc.read_text()
+
+
+def test_mc_plot(tmp_path):
+    document = written(CASE, tmp_path)
+    assert "| samples without a result | 1 |" in document
+    assert "![Read margin of every finished make mc sample](plots/mc_margin.png)" in document
+    from PIL import Image
+    image = Image.open(tmp_path / "plots" / "mc_margin.png")
+    assert image.info["Source"] == "doc/records/mc_samples.csv, make mc on commit 0000000, stopped after 3 samples"
+
+
+def test_mc_block_without_record(tmp_path):
+    folder = records_copy(tmp_path)
+    (folder / "mc_samples.csv").unlink()
+    (tmp_path / "plots").mkdir()
+    (tmp_path / "plots" / "mc_margin.png").write_bytes(b"an older plot")
+    document = written(folder, tmp_path)
+    assert "`make mc` has no record in doc/records (no mc_samples.csv)." in document
+    assert not (tmp_path / "plots" / "mc_margin.png").exists()

@@ -40,7 +40,7 @@ def signoff_tree(tmp_path):
 def run(tmp_path, *arguments):
     return subprocess.run(
         [sys.executable, str(SCRIPT), "--signoff", str(tmp_path / "signoff"), "--corners", str(tmp_path / "corners"),
-         "--records", str(tmp_path / "records"), *arguments],
+         "--mc", str(tmp_path / "mc"), "--records", str(tmp_path / "records"), *arguments],
         capture_output=True, text=True, cwd=ROOT,
     )
 
@@ -160,3 +160,119 @@ def test_garbled_printout_fails(tmp_path, case):
     assert result.returncode != 0
     assert "access_ss_1v35_85c.txt" in result.stderr
     assert not (tmp_path / "records").exists()
+
+
+# make mc sample folders at two conditions. Besides finished samples they hold
+# one stopped in its sample run, one whose search failed, one never started
+# and one just started.
+MC_TREE = {
+    "ss_cold_0c/spec/margin/ss_cold_temp_0.0_vdd_1.35_sample_1": "done_high.txt",
+    "ss_cold_0c/spec/margin/ss_cold_temp_0.0_vdd_1.35_sample_2": "stopped.txt",
+    "ss_cold_0c/spec/margin/ss_cold_temp_0.0_vdd_1.35_sample_10": "done_low.txt",
+    "ss_cold_0c/spec/margin/ss_cold_temp_0.0_vdd_1.35_sample_11": "search_failed.txt",
+    "tt_1v2/spec/margin/tt_vdd_1.2_temp_27.0_sample_1": "done_tt.txt",
+    "tt_1v2/spec/margin/tt_vdd_1.2_temp_27.0_sample_2": None,
+    "tt_1v2/spec/margin/tt_vdd_1.2_temp_27.0_sample_3": "",
+}
+MC_RUN = "make mc on commit 0000000, stopped after 4 samples"
+
+
+def mc_tree(tmp_path, changes=None):
+    folder = tmp_path / "mc"
+    for path, case in (MC_TREE | (changes or {})).items():
+        (folder / path).mkdir(parents=True, exist_ok=True)
+        if case is None:
+            continue
+        log = folder / path / "command.log"
+        log.write_text((CASES / "mc" / case).read_text() if case else "")
+    return folder
+
+
+def test_mc_known_answer(tmp_path):
+    signoff_tree(tmp_path)
+    mc_tree(tmp_path)
+    result = run(tmp_path, "--run", "CI on commit 0000000", "--mc-run", MC_RUN)
+    assert result.returncode == 0, result.stderr
+    assert "ss_cold temp=0 vdd=1.35: 2 samples done, 2 without a result" in result.stdout
+    assert "tt vdd=1.2 temp=27: 1 samples done, 2 without a result" in result.stdout
+    header, samples = record(tmp_path, "mc_samples.csv")
+    assert f"from {MC_RUN};" in header
+    found = [(sample["condition"], sample["sample"], sample["state"], sample["offset_mv"], sample["margin_mv"], sample["read_errors"])
+             for sample in samples]
+    assert found == [
+        ("ss_cold temp=0 vdd=1.35", "1", "done", "13.335", "84.615", "0"),
+        ("ss_cold temp=0 vdd=1.35", "2", "no result", "", "", ""),
+        ("ss_cold temp=0 vdd=1.35", "10", "done", "-21.4", "38.2", "1"),
+        ("ss_cold temp=0 vdd=1.35", "11", "no result", "", "", ""),
+        ("tt vdd=1.2 temp=27", "1", "done", "4.125", "61.07", "0"),
+        ("tt vdd=1.2 temp=27", "2", "no result", "", "", ""),
+        ("tt vdd=1.2 temp=27", "3", "no result", "", "", ""),
+    ]
+    assert (samples[4]["trim_code"], samples[4]["trim_lowest"], samples[4]["trim_highest"]) == ("8", "2", "14")
+    assert all(value == "" for value in list(samples[1].values())[3:])
+
+
+def test_mc_needs_its_run(tmp_path):
+    signoff_tree(tmp_path)
+    mc_tree(tmp_path)
+    result = run(tmp_path, "--run", "CI on commit 0000000")
+    assert result.returncode != 0
+    assert "MC_RUN" in result.stderr
+    assert not (tmp_path / "records").exists()
+
+
+def test_mc_record_kept_without_folder(tmp_path):
+    signoff_tree(tmp_path)
+    old = tmp_path / "records" / "mc_samples.csv"
+    old.parent.mkdir()
+    old.write_text("an older record\n")
+    result = run(tmp_path, "--run", "CI on commit 0000000")
+    assert result.returncode == 0, result.stderr
+    assert old.read_text() == "an older record\n"
+    assert "so kept" in result.stdout
+
+
+def test_mc_folder_without_samples_fails(tmp_path):
+    signoff_tree(tmp_path)
+    (tmp_path / "mc" / "ss_cold_0c" / "spec").mkdir(parents=True)
+    result = run(tmp_path, "--run", "CI on commit 0000000", "--mc-run", MC_RUN)
+    assert result.returncode != 0
+    assert "holds no margin sample" in result.stderr
+
+
+@pytest.mark.parametrize(
+    "case, named",
+    [
+        ("garbled_no_margin.txt", "no margin_mv"),
+        ("garbled_no_search.txt", "no trim_code"),
+        ("garbled_twice.txt", "margin_mv 2 times"),
+        ("garbled_value.txt", "'8x.615' is not a number"),
+        ("garbled_failed.txt", "no sense edge"),
+    ],
+)
+def test_garbled_sample_fails(tmp_path, case, named):
+    signoff_tree(tmp_path)
+    sample = "tt_1v2/spec/margin/tt_vdd_1.2_temp_27.0_sample_2"
+    mc_tree(tmp_path, {sample: case})
+    result = run(tmp_path, "--run", "CI on commit 0000000", "--mc-run", MC_RUN)
+    assert result.returncode != 0
+    assert result.stderr.startswith("record:")
+    assert f"{sample}/command.log" in result.stderr and named in result.stderr
+    assert not (tmp_path / "records").exists()
+
+
+@pytest.mark.parametrize("name", ["ss_cold_temp_0.0_sample", "hot_temp_85_sample_1", "ss_cold_temp_0.0.1_sample_1"])
+def test_unknown_sample_folder_fails(tmp_path, name):
+    signoff_tree(tmp_path)
+    mc_tree(tmp_path, {f"ss_cold_0c/spec/margin/{name}": "done_high.txt"})
+    result = run(tmp_path, "--run", "CI on commit 0000000", "--mc-run", MC_RUN)
+    assert result.returncode != 0
+    assert name in result.stderr
+
+
+def test_sample_recorded_twice_fails(tmp_path):
+    signoff_tree(tmp_path)
+    mc_tree(tmp_path, {"ss_cold_again/spec/margin/ss_cold_temp_0_vdd_1.35_sample_1": "done_low.txt"})
+    result = run(tmp_path, "--run", "CI on commit 0000000", "--mc-run", MC_RUN)
+    assert result.returncode != 0
+    assert "both sample 1 at ss_cold temp=0 vdd=1.35" in result.stderr

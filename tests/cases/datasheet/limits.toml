@@ -59,3 +59,11 @@ figure = "model.access_error_pct"
 max = 15
 unit = "%"
 about = "no figure"
+
+[[spec]]
+name = "read_margin"
+figure = "margin.margin_mv"
+min = 40
+unit = "mV"
+about = "limit of the make mc counts"
+samples = 2

@@ -53,7 +53,7 @@ make test     # netlists, testers, pytest, signoff run on every configuration, e
 
 `make trim` runs the trim bench at tt and prints the chosen code, the lowest and highest passing codes, the flags, the swing at the sense edge, both bitline levels, REFC for each row and the reference error. `make untrimmed` prints the error before trim (`trim.untrimmed_error_mv`, at the design-centre code) from the trim bench's run at each of the specification's corners and fails where one is missing; `make test` runs it after `signoff run`, as no row bounds this figure. `make mc` runs the margin bench with 200 fixed-seed mismatch samples at each condition of its rows (read_margin and the two low-voltage stretch rows); it takes far longer than CI and is not part of `make test`. `make corners` runs the access and macro benches at ss, tt and ff devices, 1.35 and 1.95 V, 0 and 85 C, outside CI, and writes the shmoo table to `doc/shmoo.md`.
 
-`make model` runs the model bench at tt: block decks of the control, reference, column and comparator fit the parameters of the real-number model (`model/eggbit_model.sv`), the model runs the access bench's pattern in Icarus, and a one-column slice runs the same pattern on transistors; it prints every fitted parameter and both access times. `make logic` runs the trim search's own testbench around that model (`trim_rtl`, windows in the middle, at code 0 and 15, empty, with a gap, of one code, a reset during a search and the code programmed back) and its reset test (`trim_reset`). `make flow` runs the trim search through the kit's stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate, and prints the route violations and the four slacks. `make record RUN="CI on commit abc1234"` copies the figures of the last `signoff run` (and of `make corners`, when its printouts are there) into `doc/records/`, and `make datasheet` rebuilds the tables and plots of `doc/datasheet.md` from those records.
+`make model` runs the model bench at tt: block decks of the control, reference, column and comparator fit the parameters of the real-number model (`model/eggbit_model.sv`), the model runs the access bench's pattern in Icarus, and a one-column slice runs the same pattern on transistors; it prints every fitted parameter and both access times. `make logic` runs the trim search's own testbench around that model (`trim_rtl`, windows in the middle, at code 0 and 15, empty, with a gap, of one code, a reset during a search and the code programmed back) and its reset test (`trim_reset`). `make flow` runs the trim search through the kit's stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate, and prints the route violations and the four slacks. `make record RUN="CI on commit abc1234"` copies the figures of the last `signoff run` (and of `make corners` and `make mc`, when their folders are there) into `doc/records/`, and `make datasheet` rebuilds the tables and plots of `doc/datasheet.md` from those records.
 
 `make column` draws the column with Magic (`layout/eggbit_column.tcl`), has signoff judge it (`signoff run signoff/eggbit_column.toml`: DRC, LVS against `spice/eggbit_column.sp`, extraction and the row column_read_margin on the drawn column), writes the extracted netlist, and extracts two columns side by side at the macro's pitch once to report the coupling into REFC. Every bench of the main configuration that instantiates the column then simulates its extraction. The crossings of corners that the specification's ranges allow are in `signoff/eggbit_crossings.toml`, run by hand and recorded in `doc/crossings.md`.
 
