@@ -31,3 +31,11 @@ doc/note_bench_cpu_time.md tells how the first decks were brought down from seve
 `.ci/run` on a clean clone of commit 8dff989 (tracking capacitor 2 x 1.45 um, reference string units 5.13 um long) took 4891 s (81.5 minutes) with exit code 0, over the 80 minutes we hold CI to. Of that, signoff's spec check of the macro took 4812 s with six runs at once, and the faults check 20 s. In the first minute, two whole-macro runs of ours outside CI were still running beside it; the kernel ended both for memory, and no CI run was ended. The run folders' times show the order: the five macro runs and the two access runs started at once and ended after 26 to 32 minutes; the first margin sample at ss_cold, 0 C ended 8 minutes in, the first at 85 C 41 minutes in and the first at tt, 1.2 V 65 minutes in, and the last sample 80 minutes in; the five trim runs and power started 52 to 55 minutes in, the trim at sf_hot taking 19 minutes and the others 9 to 11; standby ran last. Neither the per-run CPU time nor the cause of the longer trim at sf_hot was measured. The CI time stays on the pending list.
 
 On the same state, `/usr/bin/time signoff sim signoff/eggbit.toml margin --corner ss_cold --at temp=0 --at vdd=1.35 --samples 2 -j 2`, run alone on the machine after CI, gave 239.3 s of user CPU for the two samples (121.7 s wall), about 120 s a sample with its own trim search, at the 120 s we allow a sample.
+
+## Shorter decks for the 80-minute CI
+
+Three changes cut the CPU time of the benches that CI runs most:
+
+- The macro bench no longer reads the checkerboard in a pass of its own. Each word is read back as the old word of the inverse pass, which reads every row after all 16 writes, so the pattern still covers retention under 15 other writes. The tester now ends at 4321 ns (32 reads) instead of 4961 ns (48 reads), and the deck stops at 4.4 us instead of 5 us. `sim macro tt` on it gave 0 wrong bits, code 9 and window 5 to 13 as before, in 1559 s of CPU (27.3 min wall, with eight to ten other simulations on the machine).
+- The trim bench's last read is sensed after the rising edge at 1820 ns, so the deck stops at 1.9 us instead of 2.2 us. `sim trim tt --at vdd=1.35` gave the same figures as the CI run on commit 8dff989 (code 9, window 4 to 14, swing 164.05 mV, error 2.515 mV) in 705 s of CPU (11.8 min wall, same load).
+- The margin bench's search deck uses the trapezoidal rule in place of gear. Run by hand on a copy of one sample's folder at ss_cold, 0 C, the search took 71 s of CPU against 96 s with gear, with the same code and pins. Run through the bench with two samples each, the search chose code 8 (window 3 to 14) at ss_cold, 85 C, where gear had chosen 9 (window 4 to 14) in the CI run on commit 8dff989, and code 8 (window 2 to 14) at tt, 1.2 V, as gear did; at ss_cold, 0 C it chose 7 (window 1 to 14) as before. The lower edge at 85 C therefore sits within the integration error of a code boundary. The sample's own deck keeps gear: the trapezoidal rule moved one sample's margin from 84.6 to 91.6 mV and its offset from 13.3 to 17.9 mV, too much for a millivolt measure.
