@@ -38,10 +38,7 @@ Xslice clk ce we a0 a1 a2 a3 d0 trim0 trim1 trim2 trim3 q0 vdd 0 eggbit_slice
 Cq0 q0 0 20f
 Aq [q0] [q0_d] to_logic
 @IC@
-* The search only needs each code's pass or fail, and the trapezoidal rule
-* ran it in 71 s of CPU against 96 s with gear (ss_cold, 0 C, same code and
-* pins). The sample's own deck keeps gear for its millivolt measures.
-.options method=trap
+.options method=gear
 .save v(trim0) v(trim1) v(trim2) v(trim3)
 
 * The tester prints the code at the 40th falling edge, 1600 ns in, and the

@@ -29,30 +29,39 @@ The script names each failed run and each garbled printout, with the reason, and
 
 ## Results
 
-The table is the printout of `tclsh scripts/shmoo.tcl build/corners` (exit status 0) after the single targets `make build/corners/NAME.txt` of its 16 filled cells were run two at a time, on the design state in which SAE is driven by four buffers (spice/eggbit_control.sp, section SENSE ENABLE).
+The table is the printout of `tclsh scripts/shmoo.tcl build/corners` (exit status 0) after `make corners JOBS=3` in a copy of the project on the design state of commit b907784 (tracking capacitor 2 x 1.45 um, reference string units 5.13 um long, and the macro bench reading each checkerboard word in its inverse pass). The make was stopped after it had started 21 of its 24 cells, and the last three (ff at 1.35 V and 85 C, and at 1.95 V) were run with their own targets, `make -j 3 build/corners/macro_ff_1v35_85c.txt build/corners/macro_ff_1v95_0c.txt build/corners/macro_ff_1v95_85c.txt`, so that three more could run at once.
 
 | devices | supply | access at 0 C | macro at 0 C | access at 85 C | macro at 85 C |
 |---|---|---|---|---|---|
-| ss | 1.35 V | 8.4183 ns | pass | 7.6631 ns | pass |
-| ss | 1.95 V | 3.5175 ns | not run | 3.7471 ns | not run |
-| tt | 1.35 V | 6.5622 ns | not run | 6.1527 ns | not run |
-| tt | 1.95 V | 3.0002 ns | pass | 3.1741 ns | not run |
-| ff | 1.35 V | 5.2655 ns | not run | 5.0328 ns | not run |
-| ff | 1.95 V | 2.6143 ns | not run | 2.7676 ns | pass |
+| ss | 1.35 V | 8.55 ns | pass | 7.8003 ns | pass |
+| ss | 1.95 V | 3.5287 ns | pass | 3.8356 ns | pass |
+| tt | 1.35 V | 6.754 ns | pass | 6.2744 ns | pass |
+| tt | 1.95 V | 3.0308 ns | pass | 3.2373 ns | pass |
+| ff | 1.35 V | 5.3497 ns | pass | 5.0654 ns | pass |
+| ff | 1.95 V | 2.651 ns | pass | 2.8053 ns | pass |
 
-Every access time meets the 10 ns bar. At 1.35 V every device reads faster at 85 C than at 0 C, and at 1.95 V slower, so the slowest cell is ss, 1.35 V, 0 C at 8.42 ns, with the falling edge of Q the later one (8.13 ns rising).
+Every access time meets the specification's 10 ns. At 1.35 V every device reads faster at 85 C than at 0 C, and at 1.95 V slower, so the slowest cell is ss, 1.35 V, 0 C at 8.55 ns, the same figure as the access row in CI.
 
-Every macro run that was made passes, with 0 wrong bits in 48 reads. The trim search chose code 9 or 10, its passing window never reached code 0 or 15 (trim_edge = 0), and it held no gap (trim_broken = 0). Eight macro cells were not run for lack of time: ss at 1.95 V (0 and 85 C), tt at 1.35 V (0 and 85 C), tt at 1.95 V and 85 C, ff at 1.35 V (0 and 85 C) and ff at 1.95 V and 0 C.
+Every macro run passes, with 0 wrong bits in 32 reads. The trim search's windows and codes were:
 
-An earlier set of the 12 access runs, made before SAE's buffer was widened from one driver to four, gave 10.118 ns at ss, 1.35 V, 0 C (9.85 ns rising, 10.12 ns falling), over the bar. Every other cell was then 0.5 to 1.7 ns slower than in the table. The macro runs of that state at ss, 1.35 V, 0 C and ff, 1.95 V, 85 C also passed, but their trim search flagged a gap in the passing window (trim_broken = 1), and at ss, 1.35 V, 0 C the window reached code 15.
+| devices | supply | window and code at 0 C | window and code at 85 C |
+|---|---|---|---|
+| ss | 1.35 V | 3 to 14, code 8 | 5 to 13, code 9 |
+| ss | 1.95 V | 4 to 14, code 9 | 5 to 14, code 9 |
+| tt | 1.35 V | 4 to 13, code 8 | 5 to 13, code 9 |
+| tt | 1.95 V | 4 to 14, code 9 | 5 to 13, code 9 |
+| ff | 1.35 V | 5 to 13, code 9 | 6 to 13, code 9 |
+| ff | 1.95 V | 5 to 14, code 9 | 6 to 14, code 10 |
+
+No window reached code 0 or 15 (trim_edge = 0) or held a gap (trim_broken = 0).
+
+The table of the design state before (SAE driven by four buffers, 1 x 1 um tracking capacitor, 2.85 um string units) held 16 of the 24 cells, all passing, with 8.42 ns at ss, 1.35 V, 0 C. An earlier set of the 12 access runs, made before SAE's buffer was widened from one driver to four, gave 10.118 ns at ss, 1.35 V, 0 C, over the limit.
 
 ## Cost
 
-Each run holds 3.4 GiB and one core. The runs of the table shared the 8 cores with up to eight other simulations (load average 7 to 10). CPU time is user time from `/usr/bin/time` around each make target:
+Each run holds 3.4 GiB and one core. The runs shared the 8 cores with up to nine other simulations (load average 5 to 10). Times are the ngspice analysis time of each macro run and the wall time between the start of each run's deck and its printout:
 
 | bench | runs | CPU time of one run | wall time |
 |---|---|---|---|
-| access | 12 | 144 to 253 s | 2.5 to 4.3 min |
-| macro | 4 | 1503 to 1725 s | 25.3 to 28.9 min |
-
-These cells are of the design state before the tracking stage's capacitor grew from 1 x 1 um to 2 x 1.45 um and the reference string's units from 2.85 um to 5.13 um long (see the notes on the read margin and on supply power). `make corners` has not been run on the later state.
+| access | 12 | not read | 2 to 6 min |
+| macro | 12 | 1441 to 1796 s | 24 to 30 min |
