@@ -172,7 +172,7 @@ def figure_value(path, name, kind, text_value):
     return float(text_value)
 
 
-def bench_runs(configuration_folder, values, benches, bench):
+def bench_runs(configuration_folder, values, benches, bench, failed=None):
     runs = {}
     for value in values:
         if benches[value["row"]] == bench:
@@ -181,9 +181,22 @@ def bench_runs(configuration_folder, values, benches, bench):
     if folder.is_dir():
         known = {path.name for path in runs.values()}
         for stray in sorted(path.name for path in folder.iterdir() if path.is_dir()):
-            if stray not in known:
+            if stray in known:
+                continue
+            if failed is None:
                 fail(f"{folder / stray} is a run that no row of values.csv names")
+            failed.append(folder / stray)
     return runs
+
+
+# A margin sample whose command stopped gives no value; its log ends with the
+# bench's own message, which is kept so the sample is never dropped silently.
+def margin_failure(path):
+    lines = [line.strip() for line in read_text(path / "command.log").splitlines()]
+    messages = [line for line in lines if line.startswith("margin: ")]
+    if not messages:
+        fail(f"{path / 'command.log'}: a run with no value and no message from the margin bench")
+    return messages[-1]
 
 
 def record_signoff(signoff_folder, run):
@@ -237,12 +250,27 @@ def record_signoff(signoff_folder, run):
         records["macro_search.csv"] = csv_text(run, ["where"] + [name for name, _ in MACRO_FIGURES], macro_rows)
 
         margin_rows = []
-        for where, path in bench_runs(folder, values, benches, "margin").items():
+        failed = []
+        for where, path in bench_runs(folder, values, benches, "margin", failed).items():
             match = re.fullmatch(r"(.+) sample (\d+)", where)
             if not match:
                 fail(f"{folder / 'spec' / 'values.csv'}: margin run '{where}' names no sample")
             found = log_figures(path / "command.log", MARGIN_FIGURES)
             margin_rows.append([match[1], int(match[2])] + [found[name] if kind is int else number(found[name]) for name, kind in MARGIN_FIGURES])
+        # A row that had a run without a value gets no value at all in
+        # values.csv, so its samples are read from their own folders.
+        failed_rows = []
+        corners = corner_names(Path(CONFIGURATIONS["eggbit"]))
+        for path in failed:
+            condition, sample = sample_name(path, corners)
+            if re.search(r"^margin: ", read_text(path / "command.log"), re.MULTILINE):
+                failed_rows.append([configuration, "margin", path.name, margin_failure(path)])
+                continue
+            state, found, _ = read_sample(path)
+            if state != "done":
+                fail(f"{path / 'command.log'}: a run with no value and no message from the margin bench")
+            margin_rows.append([condition, sample] + [found[name] if kind is int else number(found[name]) for name, kind in MARGIN_FIGURES])
+        records["failed_runs.csv"] = csv_text(run, ["configuration", "bench", "run", "message"], failed_rows)
         if not margin_rows:
             fail(f"{folder / 'spec' / 'values.csv'} holds no margin sample")
         margin_rows.sort(key=lambda row: (row[0], row[1]))

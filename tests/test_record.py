@@ -90,7 +90,6 @@ def drop_line(path, start):
         ("eggbit/spec/trim/tt_vdd_1.35/run.log", "rbl_zero =", "rbl_zero"),
         ("eggbit/spec/macro/tt/run.log", "trim_edge =", "trim_edge"),
         ("eggbit/spec/margin/ss_cold_temp_0_sample_1/command.log", "margin_mv =", "margin_mv"),
-        ("eggbit/spec/values.csv", "read_margin,", "run that no row"),
     ],
 )
 def test_missing_line_fails(tmp_path, path, start, named):
@@ -276,3 +275,38 @@ def test_sample_recorded_twice_fails(tmp_path):
     result = run(tmp_path, "--run", "CI on commit 0000000", "--mc-run", MC_RUN)
     assert result.returncode != 0
     assert "both sample 1 at ss_cold temp=0 vdd=1.35" in result.stderr
+
+
+def test_failed_margin_sample_is_kept(tmp_path):
+    folder = signoff_tree(tmp_path)
+    stopped = folder / "eggbit/spec/margin/ss_cold_temp_85_sample_10"
+    stopped.mkdir(parents=True)
+    (stopped / "command.log").write_text("trim_code = 8\ntrim_lowest = 3\ntrim_highest = 14\ntrim_edge = 0\ntrim_broken = 0\n"
+                                         "margin: a trial read 1 at -23.66 mV over REFC, above one that read 0 at -38.36 mV\n")
+    result = run(tmp_path, "--run", "CI on commit 0000000")
+    assert result.returncode == 0, result.stderr
+    _, failed = record(tmp_path, "failed_runs.csv")
+    assert [(row["bench"], row["run"]) for row in failed] == [("margin", "ss_cold_temp_85_sample_10")]
+    assert failed[0]["message"].startswith("margin: a trial read 1")
+    _, samples = record(tmp_path, "margin_samples.csv")
+    assert len(samples) == 1
+
+
+def test_sample_missing_from_values_is_read_from_its_log(tmp_path):
+    # signoff gives a row no value at all when one of its runs fails
+    folder = signoff_tree(tmp_path)
+    drop_line(folder / "eggbit/spec/values.csv", "read_margin,")
+    result = run(tmp_path, "--run", "CI on commit 0000000")
+    assert result.returncode == 0, result.stderr
+    _, samples = record(tmp_path, "margin_samples.csv")
+    assert [(sample["condition"], sample["sample"], sample["margin_mv"]) for sample in samples] == [("ss_cold temp=0", "1", "84.615")]
+
+
+def test_stray_run_without_figures_or_message_fails(tmp_path):
+    folder = signoff_tree(tmp_path)
+    stray = folder / "eggbit/spec/margin/ss_cold_temp_85_sample_2"
+    stray.mkdir(parents=True)
+    (stray / "command.log").write_text("ngspice started\n")
+    result = run(tmp_path, "--run", "CI on commit 0000000")
+    assert result.returncode != 0
+    assert "no value and no message" in result.stderr
