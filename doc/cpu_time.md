@@ -34,8 +34,14 @@ On the same state, `/usr/bin/time signoff sim signoff/eggbit.toml margin --corne
 
 ## Shorter decks for the 80-minute CI
 
-Three changes cut the CPU time of the benches that CI runs most:
+Three changes were made to cut the CPU time of the benches that CI runs most:
 
 - The macro bench no longer reads the checkerboard in a pass of its own. Each word is read back as the old word of the inverse pass, which reads every row after all 16 writes, so the pattern still covers retention under 15 other writes. The tester now ends at 4321 ns (32 reads) instead of 4961 ns (48 reads), and the deck stops at 4.4 us instead of 5 us. `sim macro tt` on it gave 0 wrong bits, code 9 and window 5 to 13 as before, in 1559 s of CPU (27.3 min wall, with eight to ten other simulations on the machine).
 - The trim bench's last read is sensed after the rising edge at 1820 ns, so the deck stops at 1.9 us instead of 2.2 us. `sim trim tt --at vdd=1.35` gave the same figures as the CI run on commit 8dff989 (code 9, window 4 to 14, swing 164.05 mV, error 2.515 mV) in 705 s of CPU (11.8 min wall, same load).
-- The margin bench's search deck uses the trapezoidal rule in place of gear. Run by hand on a copy of one sample's folder at ss_cold, 0 C, the search took 71 s of CPU against 96 s with gear, with the same code and pins. Run through the bench with two samples each, the search chose code 8 (window 3 to 14) at ss_cold, 85 C, where gear had chosen 9 (window 4 to 14) in the CI run on commit 8dff989, and code 8 (window 2 to 14) at tt, 1.2 V, as gear did. At ss_cold, 0 C it chose code 7 as gear did, but its window ran from code 0 (EDGE set) where gear's ran from code 1. The trapezoidal rule thus puts the slice's lower edge one code lower at both ss_cold conditions, within the integration error of a code boundary; the sample's reads at the chosen code are the same deck as before. Two samples at ss_cold, 0 C took 258.9 s of CPU (2 min 16 s wall, run two at once beside three whole-macro runs), about 130 s a sample. The sample's own deck keeps gear: the trapezoidal rule moved one sample's margin from 84.6 to 91.6 mV and its offset from 13.3 to 17.9 mV, too much for a millivolt measure.
+- The margin bench's search deck was given the trapezoidal rule in place of gear, and went back to gear after the CI run below. Run by hand on a copy of one sample's folder at ss_cold, 0 C, the search took 71 s of CPU against 96 s with gear, with the same code and pins. Run through the bench with two samples each, the search chose code 8 (window 3 to 14) at ss_cold, 85 C, where gear had chosen 9 (window 4 to 14) in the CI run on commit 8dff989, and code 8 (window 2 to 14) at tt, 1.2 V, as gear did. At ss_cold, 0 C it chose code 7 as gear did, but its window ran from code 0 (EDGE set) where gear's ran from code 1. The trapezoidal rule thus puts the slice's lower edge one code lower at both ss_cold conditions, within the integration error of a code boundary; the sample's reads at the chosen code are the same deck as before. Two samples at ss_cold, 0 C took 258.9 s of CPU (2 min 16 s wall, run two at once beside three whole-macro runs), about 130 s a sample. The sample's own deck keeps gear: the trapezoidal rule moved one sample's margin from 84.6 to 91.6 mV and its offset from 13.3 to 17.9 mV, too much for a millivolt measure.
+
+## Commit eceda4c
+
+`.ci/run` on a clean clone of commit eceda4c (the three changes above, and the model, logic and flow benches) ran for 5100 s (85 minutes) and failed. In it, signoff's spec check of the macro took 4836 s with six runs at once, and the faults check 247 s, most of it the five model runs of the track_stack_length fault. The five macro runs ended 25 to 34 minutes in, with ngspice analysis times of 1508 s (ss_cold) to 2026 s (sf_hot), no shorter than in the CI run on commit 8dff989 although their transient is 12% shorter. The trim runs again started 52 minutes in and took about 12 minutes each. A margin sample took about 120 s of wall time, 72 s of it in the trapezoidal search and 48 s in the sample's own deck (the folder of ss_cold, 85 C, sample 9).
+
+The search on the trapezoidal rule chose code 8 at ss_cold, 85 C, and sample 10 there stopped in its offset search, whose trials crossed, so read_margin got no value. The search went back to gear, which adds about 40 s of CPU to each of the 120 samples (the search deck of one ss_cold, 0 C sample took 105 s with gear and 65 s with the trapezoidal rule, run side by side on an otherwise idle machine). The CI of commit aedff3d, with gear, is therefore expected to take longer than 85 minutes; it was started and had not finished when this was written. Run alone on the idle machine with the trapezoidal search, two samples at ss_cold, 0 C took 231.9 s of CPU (2 min 7 s wall), 116 s a sample.
