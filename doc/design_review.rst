@@ -203,6 +203,13 @@ keeps those findings.
      - Two columns at the macro's pitch are extracted once; the column has its
        own configuration with row column_read_margin.
      - ``make column``; ``signoff/eggbit_column.toml``.
+   * - A margin search on the trapezoidal rule, tried for CI time, moved the
+       slice's lower window edge by one code at ss_cold and chose code 8 at
+       85 C, where one sample's offset search then crossed its trials.
+     - high
+     - The search deck is back on gear, the method of the sample's own deck.
+     - CI run on commit eceda4c (the failure); row read_margin in CI, which
+       passed all 80 samples on gear in the CI run on commit 8dff989.
    * - The margin bench would have stayed on the schematic.
      - medium
      - The bench lists its leaf cells and the column and builds its decks from
