@@ -373,7 +373,7 @@ def margin_block(specifications, records):
         names = sorted({row["row"] for row in rows if re.fullmatch(rf"{re.escape(condition)} sample \d+", row["where"])})
         codes = sorted({sample["trim_code"] for sample in chosen})
         sigma = figure_text(statistics.stdev(offsets)) + " mV" if len(offsets) > 1 else "one sample"
-        body.append([where_text(condition), ", ".join(names) or "no row", len(chosen), joined(codes),
+        body.append([where_text(condition), ", ".join(names) or "none with a value in this run", len(chosen), joined(codes),
                      f"{figure_text(min(margins))} to {figure_text(max(margins))} mV", sigma,
                      sum(sample["read_errors"] for sample in chosen)])
     lines = table(["condition", "rows", "samples", "search code", "margin, least to greatest", "offset sigma", "wrong reads"], body)
@@ -570,13 +570,11 @@ def save(figure, path, source, run, title):
 
 def plot_margin(plt, specifications, records, path):
     run, samples = records["margin_samples.csv"]
-    _, rows = records["rows.csv"]
     conditions = sorted({sample["condition"] for sample in samples}, key=[sample["condition"] for sample in samples].index)
     limits = {}
     for spec in specifications:
         if spec["figure"] == "margin.margin_mv" and "min" in spec:
-            if any(row["row"] == spec["name"] for row in rows):
-                limits[spec["name"]] = spec["min"]
+            limits[spec["name"]] = spec["min"]
     margins = [sample["margin_mv"] for sample in samples]
     low = math.floor(min(margins + list(limits.values())) / 5) * 5
     high = math.ceil(max(margins) / 5) * 5 + 5
