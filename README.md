@@ -21,26 +21,26 @@ Eggbit is a 256-bit SRAM hard macro for SKY130, organised as 16 words of 16 bits
 
 ## Results
 
-Each figure names the run that made it. "CI eceda4c" is `.ci/run` on a clean clone of commit eceda4c: it ran for 5100 s (85 minutes, over the 80 minutes we hold CI to) and failed, because one of the 80 read-margin samples gave no value (below). Every other row of `signoff/eggbit.toml` was met or is a stretch row, and the faults check ended OPEN with its two listed misses. The column's own configuration did not run in that CI, as `make signoff` stops at the first failed configuration, so `signoff run signoff/eggbit_column.toml` was run by hand on the same clone afterwards (SIGNOFF PASS). The margin bench's search then went back to the integration method of the CI run on commit 8dff989, on which all 80 samples passed (read_margin met at 59.34 mV); `.ci/run` on a clean clone of that state, commit aedff3d, was started and had not finished when this was written. In the netlist column, "column extracted" means that the drawn column is simulated from its extraction while the decoder, control, reference, write drivers and registers stay schematic; signoff's table labels these rows "on the schematic" because only the column is drawn. The datasheet (`doc/datasheet.md`) carries the same figures with their margins and plots.
+Each figure names the run that made it. "CI aedff3d" is `.ci/run` on a clean clone of commit aedff3d, started at 08:07 UTC. Its spec check of the macro passed all 16 items in 4500 s, every row met or a printed stretch row. When this was written, 80 minutes in, its faults check and the column's configuration were still to finish, so its exit status and total time are not recorded here. "CI eceda4c" is the run before it, on commit eceda4c, which took 5100 s (85 minutes) and failed because one read-margin sample gave no value while the margin bench's search ran on the trapezoidal rule (`doc/note_margin_search_method.md`). In that run the faults check ended OPEN with its two listed misses, and the column's configuration, run by hand on the same clone, passed. Commit aedff3d differs from eceda4c only in that search, which is back on gear, and every row that does not use the margin bench has the same figures in both runs. CI takes longer than the 80 minutes we hold it to (`doc/cpu_time.md`). In the netlist column, "column extracted" means that the drawn column is simulated from its extraction while the decoder, control, reference, write drivers and registers stay schematic; signoff's table labels these rows "on the schematic" because only the column is drawn. The datasheet (`doc/datasheet.md`) carries the figures of the eceda4c run with their margins and plots.
 
 | row | specification | figure | netlist | run |
 |---|---|---|---|---|
-| function_tt | 0 wrong bits, tt, 25 MHz | 0 wrong bits in 32 reads; search code 9, window 5 to 13 (met) | column extracted | CI eceda4c |
-| function | 0 wrong bits at every corner | 0 wrong bits in 32 reads at each of the five corners; search code 9 at tt and sf_hot, 8 at ss_cold, 10 at ff_hot and fs_cold (met) | column extracted | CI eceda4c |
-| access | at most 10 ns, ss, 1.35 V, 0 and 85 C | 8.55 ns at 0 C, 7.80 ns at 85 C (met) | column extracted | CI eceda4c |
-| read_margin | at least 40 mV in each of 40 samples, ss, 1.35 V, 0 and 85 C | no value: sample 10 at 85 C stopped in its offset search ("a trial read 1 at -23.66 mV over REFC, above one that read 0 at -38.36 mV") after the search, then on the trapezoidal rule, chose code 8; the other 79 samples gave 66.04 to 92.11 mV at 0 C (code 7) and 46.62 to 74.51 mV at 85 C (code 8), none wrong. With the search on gear, the CI run on commit 8dff989 met the row at 59.34 mV over 80 samples (code 9 at 85 C) | column extracted | CI eceda4c; CI 8dff989 |
-| reference_error | at most 20 mV at 1.35 V, every corner | 2.5 (tt), 7.2 (ss_cold), 9.0 (ff_hot), 0.6 (fs_cold), 6.2 mV (sf_hot) (met); windows 4 to 14, 3 to 14, 6 to 13, 6 to 14 and 5 to 13, no EDGE or BROKEN; swing at the sense edge 164.1, 189.3, 130.9, 149.3 and 170.7 mV | column extracted | CI eceda4c |
-| hold_margin | at least 250 mV, 40 samples, ss and ff, 1.35 V, 85 C | 501.9 mV, the smallest of 80 samples (ff) (met) | schematic | CI eceda4c |
-| power | at most 0.3 mW, tt, 25 MHz | 0.294 mW (met, 2% to spare) | column extracted | CI eceda4c |
-| low_voltage_margin, low_voltage_reads (stretch) | margin above 0 and no wrong read, tt, 1.2 V, 40 samples | 44.98 to 74.15 mV, no wrong read (met) | column extracted | CI eceda4c |
-| standby_leakage (stretch) | at most 5 uA, ff, 1.95 V, 85 C | 13.5 uA (missed); three high-threshold attempts in `doc/note_standby_leakage.md` | column extracted | CI eceda4c |
-| model_agreement | model's access time within 15% of the schematic's, every corner | 0.42 (tt), 2.76 (ss_cold), 1.83 (ff_hot), 1.62 (fs_cold), 0.42% (sf_hot) (met) | model against column extracted | CI eceda4c |
-| trim_bench | 0 failures of the trim search's own testbench | 0 of 10 cases (met) | RTL and model (Icarus) | CI eceda4c |
-| trim_reset | no unknown output after reset | 0 (met) | RTL (Icarus) | CI eceda4c |
-| trim_routed | no violation after detailed routing | 0 (met) | standard cells (OpenROAD, sky130hd) | CI eceda4c |
-| trim_setup_slow, trim_hold_slow | slack at least 0 at the slow corner, 5% derate | 0.898 ns, 1.440 ns (met) | standard cells (OpenROAD, sky130hd) | CI eceda4c |
-| trim_setup_fast, trim_hold_fast | slack at least 0 at the fast corner, 5% derate | 8.623 ns, 0.202 ns (met) | standard cells (OpenROAD, sky130hd) | CI eceda4c |
-| trim_derate | at least 5% | 5% (met) | standard cells (OpenROAD, sky130hd) | CI eceda4c |
+| function_tt | 0 wrong bits, tt, 25 MHz | 0 wrong bits in 32 reads; search code 9, window 5 to 13 (met) | column extracted | CI aedff3d, CI eceda4c |
+| function | 0 wrong bits at every corner | 0 wrong bits in 32 reads at each of the five corners; search code 9 at tt and sf_hot, 8 at ss_cold, 10 at ff_hot and fs_cold (met) | column extracted | CI aedff3d, CI eceda4c |
+| access | at most 10 ns, ss, 1.35 V, 0 and 85 C | 8.55 ns at 0 C, 7.80 ns at 85 C (met) | column extracted | CI aedff3d, CI eceda4c |
+| read_margin | at least 40 mV in each of 40 samples, ss, 1.35 V, 0 and 85 C | 59.34 mV, the worst of 80 samples (85 C, sample 3); 66.04 to 92.11 mV at 0 C with code 7, 59.34 to 76.52 mV at 85 C with code 9; no read wrong (met). In CI eceda4c, with the search on the trapezoidal rule, sample 10 at 85 C gave no value | column extracted | CI aedff3d; CI eceda4c |
+| reference_error | at most 20 mV at 1.35 V, every corner | 2.5 (tt), 7.2 (ss_cold), 9.0 (ff_hot), 0.6 (fs_cold), 6.2 mV (sf_hot) (met); windows 4 to 14, 3 to 14, 6 to 13, 6 to 14 and 5 to 13, no EDGE or BROKEN; swing at the sense edge 164.1, 189.3, 130.9, 149.3 and 170.7 mV | column extracted | CI aedff3d, CI eceda4c |
+| hold_margin | at least 250 mV, 40 samples, ss and ff, 1.35 V, 85 C | 501.9 mV, the smallest of 80 samples (ff) (met) | schematic | CI aedff3d, CI eceda4c |
+| power | at most 0.3 mW, tt, 25 MHz | 0.294 mW (met, 2% to spare) | column extracted | CI aedff3d, CI eceda4c |
+| low_voltage_margin, low_voltage_reads (stretch) | margin above 0 and no wrong read, tt, 1.2 V, 40 samples | 44.98 to 74.15 mV, no wrong read (met) | column extracted | CI aedff3d, CI eceda4c |
+| standby_leakage (stretch) | at most 5 uA, ff, 1.95 V, 85 C | 13.5 uA (missed); three high-threshold attempts in `doc/note_standby_leakage.md` | column extracted | CI aedff3d, CI eceda4c |
+| model_agreement | model's access time within 15% of the schematic's, every corner | 0.42 (tt), 2.76 (ss_cold), 1.83 (ff_hot), 1.62 (fs_cold), 0.42% (sf_hot) (met) | model against column extracted | CI aedff3d, CI eceda4c |
+| trim_bench | 0 failures of the trim search's own testbench | 0 of 10 cases (met) | RTL and model (Icarus) | CI aedff3d, CI eceda4c |
+| trim_reset | no unknown output after reset | 0 (met) | RTL (Icarus) | CI aedff3d, CI eceda4c |
+| trim_routed | no violation after detailed routing | 0 (met) | standard cells (OpenROAD, sky130hd) | CI aedff3d, CI eceda4c |
+| trim_setup_slow, trim_hold_slow | slack at least 0 at the slow corner, 5% derate | 0.898 ns, 1.440 ns (met) | standard cells (OpenROAD, sky130hd) | CI aedff3d, CI eceda4c |
+| trim_setup_fast, trim_hold_fast | slack at least 0 at the fast corner, 5% derate | 8.623 ns, 0.202 ns (met) | standard cells (OpenROAD, sky130hd) | CI aedff3d, CI eceda4c |
+| trim_derate | at least 5% | 5% (met) | standard cells (OpenROAD, sky130hd) | CI aedff3d, CI eceda4c |
 | column_read_margin | at least 40 mV, drawn column alone, tt, ss_cold, ff_hot | 99.6 (tt), 91.1 (ss_cold), 93.4 mV (ff_hot) (met) | layout | column configuration on the clone of eceda4c |
 
 Of the four planted faults, the layout fault (a missing read-wordline contact) is caught by LVS in the column's configuration and the logic fault (the trim search's midpoint rounded up) by trim_bench. The two circuit faults are listed misses with their figures in `signoff/pending`: a diode-connected pull-up that the hold row does not see, and a tracking-stage read stack at the wrong length that moves the model's fitted t_sae_ns and slew_v_per_ns but which the model follows, so model_agreement stays met.
