@@ -568,6 +568,22 @@ def save(figure, path, source, run, title):
     })
 
 
+def margin_histogram(plt, series, limits, bins, title, path, source, run, caption):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for label, values in series:
+        axes.hist(values, bins=bins, histtype="step", linewidth=1.5, label=label)
+    for name, limit in limits.items():
+        axes.axvline(limit, color="0.3", linestyle="--", linewidth=1)
+        axes.text(limit, axes.get_ylim()[1] * 0.97, f" {name} {setting_text(limit)} mV", fontsize=7, va="top", color="0.3")
+    axes.set_xlabel("read margin (mV)")
+    axes.set_ylabel("samples")
+    axes.set_title(title, fontsize=10)
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0.0, 0.88))
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, path, source, run, caption)
+    plt.close(figure)
+
+
 def plot_margin(plt, specifications, records, path):
     run, samples = records["margin_samples.csv"]
     conditions = sorted({sample["condition"] for sample in samples}, key=[sample["condition"] for sample in samples].index)
@@ -580,20 +596,12 @@ def plot_margin(plt, specifications, records, path):
     high = math.ceil(max(margins) / 5) * 5 + 5
     bins = [low + 2.5 * step for step in range(int((high - low) / 2.5) + 1)]
 
-    figure, axes = plt.subplots(figsize=(6, 4))
+    series = []
     for condition in conditions:
         values = [sample["margin_mv"] for sample in samples if sample["condition"] == condition]
-        axes.hist(values, bins=bins, histtype="step", linewidth=1.5, label=f"{where_text(condition)} ({len(values)})")
-    for name, limit in limits.items():
-        axes.axvline(limit, color="0.3", linestyle="--", linewidth=1)
-        axes.text(limit, axes.get_ylim()[1] * 0.97, f" {name} {setting_text(limit)} mV", fontsize=7, va="top", color="0.3")
-    axes.set_xlabel("read margin (mV)")
-    axes.set_ylabel("samples")
-    axes.set_title("Read margin of each sample", fontsize=10)
-    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0.0, 0.88))
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, path, "doc/records/margin_samples.csv", run, "Read margin histogram")
-    plt.close(figure)
+        series.append((f"{where_text(condition)} ({len(values)})", values))
+    margin_histogram(plt, series, limits, bins, "Read margin of each sample",
+                     path, "doc/records/margin_samples.csv", run, "Read margin histogram")
 
 
 def plot_mc(plt, specifications, records, path):
@@ -605,21 +613,13 @@ def plot_mc(plt, specifications, records, path):
     high = math.ceil(max(margins + [limit]) / 5) * 5 + 5
     bins = [low + 2.5 * step for step in range(int((high - low) / 2.5) + 1)]
 
-    figure, axes = plt.subplots(figsize=(6, 4))
+    series = []
     for condition in mc_conditions(samples):
         values = [sample["margin_mv"] for sample in done if sample["condition"] == condition]
         others = sum(sample["condition"] == condition for sample in samples) - len(values)
-        label = f"{where_text(condition)} ({len(values)} done, {others} without a result)"
-        axes.hist(values, bins=bins, histtype="step", linewidth=1.5, label=label)
-    axes.axvline(limit, color="0.3", linestyle="--", linewidth=1)
-    axes.text(limit, axes.get_ylim()[1] * 0.97, f" read_margin {setting_text(limit)} mV", fontsize=7, va="top", color="0.3")
-    axes.set_xlabel("read margin (mV)")
-    axes.set_ylabel("samples")
-    axes.set_title("Read margin of each make mc sample", fontsize=10)
-    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0.0, 0.88))
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, path, "doc/records/mc_samples.csv", run, "Read margin histogram of make mc")
-    plt.close(figure)
+        series.append((f"{where_text(condition)} ({len(values)} done, {others} without a result)", values))
+    margin_histogram(plt, series, {"read_margin": limit}, bins, "Read margin of each make mc sample",
+                     path, "doc/records/mc_samples.csv", run, "Read margin histogram of make mc")
 
 
 def plot_trim(plt, specifications, records, path):
