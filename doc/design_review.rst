@@ -210,6 +210,12 @@ keeps those findings.
      - The search deck is back on gear, the method of the sample's own deck.
      - CI run on commit eceda4c (the failure); row read_margin in CI, which
        passed all 80 samples on gear in the CI run on commit 8dff989.
+   * - The documents gave read_margin's codes without their source, the trim
+       windows without their 4 ns step, and the reference error without
+       its mean over two REFC reads.
+     - medium
+     - README, datasheet and pending list say each.
+     - Document text; no run.
    * - The margin bench would have stayed on the schematic.
      - medium
      - The bench lists its leaf cells and the column and builds its decks from

@@ -447,7 +447,14 @@ def trim_block(specifications, records):
     run, windows = records["trim_windows.csv"]
     macro_run, searches = records["macro_search.csv"]
     runs = run if macro_run == run else f"{run} and {macro_run}"
-    lines = [f"Searches of the trim bench at 1.35 V and of the macro bench at each corner's own supply ({runs}):", ""]
+    # The 4 ns is the maximum step of the tran lines of benches/trim.sp and
+    # benches/macro.sp; the records do not carry it.
+    lines = [f"Searches of the trim bench at 1.35 V and of the macro bench at each corner's own supply ({runs}). "
+             "Each window holds the codes at which the search on the nominal macro read all 16 bits of row 0 as 0 and of row 15 as 1, "
+             "and the levels in the second table are those of column 0. Both decks take a 4 ns maximum time step. "
+             "With a finer step an edge that lies a few millivolts from a code boundary can move by one code, and the chosen code, "
+             "the rounded-down midpoint of the edges, with it. A change of integration method alone moved the lower edge of the "
+             "margin bench's search by one code (the note Margin search on the trapezoidal rule). Neither deck has been run here at a finer step.", ""]
     body = []
     for window in windows:
         corner = window["where"].split()[0]

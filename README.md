@@ -28,8 +28,8 @@ Each figure names the run that made it. "CI aedff3d" is `.ci/run` on a clean clo
 | function_tt | 0 wrong bits, tt, 25 MHz | 0 wrong bits in 32 reads; search code 9, window 5 to 13 (met) | column extracted | CI aedff3d, CI eceda4c |
 | function | 0 wrong bits at every corner | 0 wrong bits in 32 reads at each of the five corners; search code 9 at tt and sf_hot, 8 at ss_cold, 10 at ff_hot and fs_cold (met) | column extracted | CI aedff3d, CI eceda4c |
 | access | at most 10 ns, ss, 1.35 V, 0 and 85 C | 8.55 ns at 0 C, 7.80 ns at 85 C (met) | column extracted | CI aedff3d, CI eceda4c |
-| read_margin | at least 40 mV in each of 40 samples, ss, 1.35 V, 0 and 85 C | 59.34 mV, the worst of 80 samples (85 C, sample 3); 66.04 to 92.11 mV at 0 C with code 7, 59.34 to 76.52 mV at 85 C with code 9; no read wrong (met). In CI eceda4c, with the search on the trapezoidal rule, sample 10 at 85 C gave no value | column extracted | CI aedff3d; CI eceda4c |
-| reference_error | at most 20 mV at 1.35 V, every corner | 2.5 (tt), 7.2 (ss_cold), 9.0 (ff_hot), 0.6 (fs_cold), 6.2 mV (sf_hot) (met); windows 4 to 14, 3 to 14, 6 to 13, 6 to 14 and 5 to 13, no EDGE or BROKEN; swing at the sense edge 164.1, 189.3, 130.9, 149.3 and 170.7 mV | column extracted | CI aedff3d, CI eceda4c |
+| read_margin | at least 40 mV in each of 40 samples, ss, 1.35 V, 0 and 85 C | 59.34 mV, the worst of 80 samples (85 C, sample 3); 66.04 to 92.11 mV at 0 C with code 7, 59.34 to 76.52 mV at 85 C with code 9; no read wrong (met). These codes come from the margin slice's own search, not from the search on the whole macro. The macro bench's search chose code 8 at 0 C (CI aedff3d), a code at which none of these runs read a sample, and code 9 (window 5 to 13) at 85 C (make corners on commit b907784, whose circuits and macro deck are those of aedff3d). The macro deck takes a 4 ns maximum time step, at which a window edge near a code boundary can land one code away. At code 8 at 85 C, CI eceda4c (slice search on the trapezoidal rule) gave 46.62 to 74.51 mV over 39 samples, and sample 10 gave no value | column extracted | CI aedff3d; make corners on b907784; CI eceda4c |
+| reference_error | at most 20 mV at 1.35 V, every corner | 2.5 (tt), 7.2 (ss_cold), 9.0 (ff_hot), 0.6 (fs_cold), 6.2 mV (sf_hot) (met), each the distance from the mean of column 0's REFC in its stored-0 and stored-1 reads to the midpoint of the two RBL levels. REFC itself moves with its own bitline's data between those reads, as the datasheet's two REFC columns show (section Trim windows), so one read's REFC lies further from the midpoint by half that difference; windows 4 to 14, 3 to 14, 6 to 13, 6 to 14 and 5 to 13, no EDGE or BROKEN; swing at the sense edge 164.1, 189.3, 130.9, 149.3 and 170.7 mV | column extracted | CI aedff3d, CI eceda4c |
 | hold_margin | at least 250 mV, 40 samples, ss and ff, 1.35 V, 85 C | 501.9 mV, the smallest of 80 samples (ff) (met) | schematic | CI aedff3d, CI eceda4c |
 | power | at most 0.3 mW, tt, 25 MHz | 0.294 mW (met, 2% to spare) | column extracted | CI aedff3d, CI eceda4c |
 | low_voltage_margin, low_voltage_reads (stretch) | margin above 0 and no wrong read, tt, 1.2 V, 40 samples | 44.98 to 74.15 mV, no wrong read (met) | column extracted | CI aedff3d, CI eceda4c |
