@@ -177,7 +177,7 @@ record:
 	  --mc $(MC_BUILD) --mc-run "$(MC_RUN)"
 
 datasheet:
-	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q matplotlib
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q -r requirements.txt
 	python3 scripts/datasheet.py
 
 # The error before trim is read from what signoff run left, so it runs after it.

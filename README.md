@@ -62,7 +62,7 @@ make test     # netlists, testers, pytest, signoff run on every configuration, e
 
 `make column` draws the column with Magic (`layout/eggbit_column.tcl`), has signoff judge it (`signoff run signoff/eggbit_column.toml`: DRC, LVS against `spice/eggbit_column.sp`, extraction and the row column_read_margin on the drawn column), writes the extracted netlist, and extracts two columns side by side at the macro's pitch once to report the coupling into REFC. Every bench of the main configuration that instantiates the column then simulates its extraction. The crossings of corners that the specification's ranges allow are in `signoff/eggbit_crossings.toml`, run by hand and recorded in `doc/crossings.md`.
 
-The project needs `signoff`, the project's sign-off command, with ngspice, xschem, Magic, netgen, Icarus Verilog, Tcl with tcllib, Python 3, the sky130A PDK under `$PDK_ROOT`, and OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD for the trim search's flow; `make datasheet` also uses matplotlib. `.ci/run` installs Tcl and pytest where they are missing and then runs `make test`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the state of this design.
+The project needs `signoff`, the project's sign-off command, with ngspice, xschem, Magic, netgen, Icarus Verilog, Tcl with tcllib, Python 3, the sky130A PDK under `$PDK_ROOT`, and OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD for the trim search's flow; the Python packages the project imports (matplotlib and Pillow for `make datasheet` and the tests of its plots, pytest for the tests) are pinned in `requirements.txt`, which `make datasheet` installs where matplotlib is missing. `.ci/run` installs Tcl and tcllib where they are missing, makes a Python virtual environment in `build/venv` with the packages of `requirements.txt` and runs every `python3` from it, and then runs `make test`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which is the state of this design.
 
 ## Area
 
