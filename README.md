@@ -21,7 +21,7 @@ Eggbit is a 256-bit SRAM hard macro for SKY130, organised as 16 words of 16 bits
 
 ## Results
 
-Each figure names the run that made it. "CI aedff3d" is `.ci/run` on a clean clone of commit aedff3d, which ended with exit code 0 after 4840 s (80.7 minutes, just over the 80 minutes we hold CI to): SIGNOFF OPEN for the macro, whose every failed item (the two listed fault misses) stands in `signoff/pending`, and SIGNOFF PASS for the drawn column. "CI eceda4c" is the run before it, on commit eceda4c, which took 5100 s (85 minutes) and failed because one read-margin sample gave no value while the margin bench's search ran on the trapezoidal rule (`doc/note_margin_search_method.md`). In that run the faults check ended OPEN with its two listed misses, and the column's configuration, run by hand on the same clone, passed. Commit aedff3d differs from eceda4c only in that search, which is back on gear, and every row that does not use the margin bench has the same figures in both runs. CI takes longer than the 80 minutes we hold it to (`doc/cpu_time.md`). In the netlist column, "column extracted" means that the drawn column is simulated from its extraction while the decoder, control, reference, write drivers and registers stay schematic; signoff's table labels these rows "on the schematic" because only the column is drawn. The datasheet (`doc/datasheet.md`) carries the figures of the eceda4c run with their margins and plots.
+Each figure names the run that made it. "CI aedff3d" is `.ci/run` on a clean clone of commit aedff3d, which ended with exit code 0 after 4840 s (80.7 minutes, just over the 80 minutes we hold CI to): SIGNOFF OPEN for the macro, whose every failed item (the two listed fault misses) stands in `signoff/pending`, and SIGNOFF PASS for the drawn column. "CI eceda4c" is the run before it, on commit eceda4c, which took 5100 s (85 minutes) and failed because one read-margin sample gave no value while the margin bench's search ran on the trapezoidal rule (`doc/note_margin_search_method.md`). In that run the faults check ended OPEN with its two listed misses, and the column's configuration, run by hand on the same clone, passed. Commit aedff3d differs from eceda4c only in that search, which is back on gear, and every row that does not use the margin bench has the same figures in both runs. `.ci/run` on a clean clone of commit d7beff5, whose circuits and benches are those of aedff3d, ended with exit code 0 after 5486 s (91.4 minutes) with the same verdicts and every row's figure the same as in CI aedff3d. CI takes longer than the 80 minutes we hold it to (`doc/cpu_time.md`). In the netlist column, "column extracted" means that the drawn column is simulated from its extraction while the decoder, control, reference, write drivers and registers stay schematic; signoff's table labels these rows "on the schematic" because only the column is drawn. The datasheet (`doc/datasheet.md`) carries the figures of the eceda4c run with their margins and plots.
 
 | row | specification | figure | netlist | run |
 |---|---|---|---|---|

@@ -45,3 +45,18 @@ Three changes were made to cut the CPU time of the benches that CI runs most:
 `.ci/run` on a clean clone of commit eceda4c (the three changes above, and the model, logic and flow benches) ran for 5100 s (85 minutes) and failed. In it, signoff's spec check of the macro took 4836 s with six runs at once, and the faults check 247 s, most of it the five model runs of the track_stack_length fault. The five macro runs ended 25 to 34 minutes in, with ngspice analysis times of 1508 s (ss_cold) to 2026 s (sf_hot), no shorter than in the CI run on commit 8dff989 although their transient is 12% shorter. The trim runs again started 52 minutes in and took about 12 minutes each. A margin sample took about 120 s of wall time, 72 s of it in the trapezoidal search and 48 s in the sample's own deck (the folder of ss_cold, 85 C, sample 9).
 
 The search on the trapezoidal rule chose code 8 at ss_cold, 85 C, and sample 10 there stopped in its offset search, whose trials crossed, so read_margin got no value. The search went back to gear, which adds about 40 s of CPU to each of the 120 samples (the search deck of one ss_cold, 0 C sample took 105 s with gear and 65 s with the trapezoidal rule, run side by side on an otherwise idle machine). The CI of commit aedff3d, with gear, is therefore expected to take longer than 85 minutes; it was started and had not finished when this was written. Run alone on the idle machine with the trapezoidal search, two samples at ss_cold, 0 C took 231.9 s of CPU (2 min 7 s wall), 116 s a sample.
+
+## Commit d7beff5
+
+`.ci/run` on a clean clone of commit d7beff5, whose circuits, benches and signoff configurations are those of aedff3d (it changes documents and makes CI run Python from a virtual environment of its own), ended with exit code 0 after 5486 s (91.4 minutes), with every row's figure the same as in the CI run on commit aedff3d. Making the virtual environment and installing its three packages took under a minute. Signoff's spec check of the macro took 5076 s with six runs at once, and the faults check 304 s. Times below are from the run folders (the deck's time to its log's last write) and, for the macro and standby runs, ngspice's total analysis time; the trim, access and power logs print no analysis time.
+
+| bench | runs | started | wall time | ngspice analysis time |
+|---|---|---|---|---|
+| macro | 5 | at once | 24 to 31 min | 1435 s (ss_cold) to 1855 s (sf_hot) |
+| access | 2 | 0 and 3 min in | 2 and 3 min | not printed |
+| margin | 120 | 9 to 82 min in | not read one by one | not printed |
+| trim | 5 | 52 to 53 min in | 11 to 12 min, 19 min at sf_hot | not printed |
+| power | 1 | 54 min in | 10 min | not printed |
+| standby | 1 | 80 min in | 1 min | 87 s |
+
+The run was 646 s longer than the one on aedff3d. The per-check times of that run were not read, so how the extra time divides between the spec and faults checks is not known.
